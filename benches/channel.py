@@ -46,7 +46,7 @@ def write_deck(folder, name, parameters, header, netlist, logic):
         f'.model swelta_control d_cosim simulation="ivlng" sim_args=["{logic}"]',
         circuit,
         *[f".param {key} = {value}" for key, value in parameters.items()],
-        ".control" + control,
+        ".control" + control.replace("wrdata waveform.txt", f"wrdata waveform_{name}.txt"),
     ]))
     return deck
 

@@ -21,7 +21,11 @@ ibias bench ibias 1u
 rbias bench ibias 10G
 
 * clock, 5 MHz with 2 ns edges through 50 Ohm and a kit buffer
-vclock clock_source 0 pulse(0 {vdd} 1u 2n 2n 98n 200n)
+* The clock is gated during reset, as a host may do: a burst of 50 periods captures the DAC load,
+* and the clock runs again 2 us before reset ends, on the same grid of edges.
+.param t_clock = 78u
+vclock_load clock_source clock_run pulse(0 {vdd} 1u 2n 2n 98n 200n 50)
+vclock_run clock_run 0 pulse(0 {vdd} {t_clock} 2n 2n 98n 200n)
 rclock clock_source clock_drive 50
 xclock clock_drive vss vss bench bench clk sky130_fd_sc_hd__buf_2
 
@@ -88,7 +92,19 @@ save v(count_ref0) v(count_ref1) v(count_ref2) v(count_ref3) v(count_ref4) v(cou
 * the comparator's latch, a numerical decision that a tight run never shows.
 option klu
 set xtrtol=3
+* The run stops when VALID of conversion 5 falls, 200 ns after the last pins are valid.
+stop when v(valid) > 0.8
 tran 50n 600u 0 100n
+delete all
+stop when v(valid) < 0.8
+resume
+delete all
+stop when v(valid) > 0.8
+resume
+delete all
+stop when v(valid) < 0.8
+resume
+delete all
 
 * pins read 100 ns into VALID of conversions 4 and 5
 * A measure that fails keeps an older value, so each level is preset to -1, which is no logic level.

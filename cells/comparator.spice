@@ -68,4 +68,16 @@ xmh6 st0 schmitt vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122
 xmo1 out schmitt vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmo2 out schmitt vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
+* state-node capacitance
+* Each regenerating or holding node carries about 35 fF, so its swing is far above the solver's
+* charge tolerance and its time constant above the steps taken at a clock edge. With only device
+* capacitance, a step across an edge could settle the latch or the SR pair in either state.
+xc_lat_a lat_a vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xc_lat_b lat_b vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xc_buf_a buf_a vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xc_buf_b buf_b vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xc_hold hold vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xc_hold_b hold_b vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xc_schmitt schmitt vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+
 .ends comparator

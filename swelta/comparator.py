@@ -1,0 +1,127 @@
+"""Comparator decisions, decision delay and sampling margin from the comparator bench's waveform."""
+import math
+import os
+import sys
+from pathlib import Path
+
+NAME = "comparator_waveform.txt"
+
+# Decisions closer to the threshold than this are not judged (the ramps' own crossing).
+DEAD_BAND = 1.5e-3
+
+# The bench's supply ramp and the bias settle before this.
+START = 3e-6
+
+
+class BadWaveform(ValueError):
+    pass
+
+
+def read_waveform(path):
+    """Columns time, clk_core, comp, vout and vcm from wrdata's paired columns."""
+    path = Path(path)
+    if not path.is_file():
+        raise BadWaveform(f"{path}: no such file; did the comparator deck run?")
+    rows = []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise BadWaveform(f"{path}:{number}: not a number in {line.strip()!r}") from None
+        if len(values) != 8 or not all(map(math.isfinite, values)):
+            raise BadWaveform(f"{path}:{number}: expected 8 finite columns, got {line.strip()!r}")
+        if len({values[0], values[2], values[4], values[6]}) != 1:
+            raise BadWaveform(f"{path}:{number}: the four vectors disagree on time")
+        rows.append((values[0], values[1], values[3], values[5], values[7]))
+    if len(rows) < 2:
+        raise BadWaveform(f"{path}: fewer than two time points")
+    if any(later[0] <= earlier[0] for earlier, later in zip(rows, rows[1:])):
+        raise BadWaveform(f"{path}: time does not increase")
+    return [list(column) for column in zip(*rows)]
+
+
+def crossings(time, values, level, direction=0):
+    """Interpolated times where values cross level; direction +1 rising, -1 falling, 0 both."""
+    found = []
+    for index in range(1, len(time)):
+        before, after = values[index - 1] - level, values[index] - level
+        if before < 0 <= after and direction >= 0 or before >= 0 > after and direction <= 0:
+            share = before / (before - after)
+            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return found
+
+
+def value_at(time, values, instant):
+    if not time[0] <= instant <= time[-1]:
+        raise BadWaveform(f"{instant} s lies outside the waveform")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= instant:
+            low = middle
+        else:
+            high = middle
+    span = time[high] - time[low]
+    share = (instant - time[low]) / span if span else 0.0
+    return values[low] + share * (values[high] - values[low])
+
+
+def judge(time, clock, comp, vout, vcm, vdd):
+    """Wrong decisions, judged decisions, worst decision delay and narrowest sampling margin (s).
+
+    The latch decides at each falling clock edge and the logic samples COMP at the next rising
+    edge. COMP is high when the integrator output lies below VCM.
+    """
+    half = vdd / 2
+    rising = [edge for edge in crossings(time, clock, half, +1) if edge > START]
+    falling = [edge for edge in crossings(time, clock, half, -1) if edge > START]
+    transitions = [edge for edge in crossings(time, comp, half) if edge > START]
+    if len(falling) < 2 or not rising:
+        raise BadWaveform("the clock has too few edges")
+    if not transitions:
+        raise BadWaveform("COMP never changes")
+
+    wrong = judged = 0
+    delay = 0.0
+    for decision in falling:
+        sample = next((edge for edge in rising if edge > decision), None)
+        if sample is None:
+            break
+        difference = value_at(time, vcm, decision) - value_at(time, vout, decision)
+        high = value_at(time, comp, sample) > half
+        if abs(difference) >= DEAD_BAND:
+            judged += 1
+            wrong += high != (difference > 0)
+        moves = [edge for edge in transitions if decision < edge < sample]
+        if moves:
+            delay = max(delay, moves[-1] - decision)
+    if not judged:
+        raise BadWaveform("no decision lies outside the dead band")
+
+    margin = min(abs(edge - sample) for edge in transitions for sample in rising)
+    return wrong, judged, delay, margin
+
+
+def main(argv):
+    path = Path(argv[1]) if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", ".")) / NAME
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        wrong, judged, delay, margin = judge(*read_waveform(path), vdd)
+    except KeyError:
+        print("comparator.py: SIGNOFF_VDD is not set", file=sys.stderr)
+        return 1
+    except (BadWaveform, ValueError) as error:
+        print(f"comparator.py: {error}", file=sys.stderr)
+        return 1
+    print(f"wrong_decisions = {wrong}")
+    print(f"judged_decisions = {judged}")
+    print(f"decision_delay_ns = {delay * 1e9:.4g}")
+    print(f"sample_margin_ns = {margin * 1e9:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
