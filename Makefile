@@ -6,7 +6,9 @@ CORNER ?= tt
 BENCH ?= channel
 RTL := rtl/control.sv rtl/control_cosim.sv
 
-.PHONY: all rtl gmid channel bench test unit signoff cases logic-bench clean
+GDS_PYTHON ?= $(if $(wildcard build/venv/bin/python),build/venv/bin/python,$(PYTHON))
+
+.PHONY: all rtl gmid channel bench test unit signoff cases logic-bench clean layout layout-png
 
 all: rtl
 
@@ -28,10 +30,11 @@ bench: rtl
 unit: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
-	signoff run $(CONFIG)
+# The main configuration simulates the extracted DAC, so the GDS comes first.
+signoff: rtl layout
+	status=0; for config in $(CONFIG) signoff/dac.toml; do signoff run $$config || status=1; done; exit $$status
 
-test: unit signoff
+test: layout unit signoff
 
 cases: rtl
 	$(PYTHON) benches/cases.py
@@ -40,6 +43,13 @@ logic-bench:
 	mkdir -p build/logic
 	iverilog -g2012 -o build/logic/control_tb.vvp tb/control_tb.sv rtl/control.sv
 	vvp -n build/logic/control_tb.vvp
+
+# always redrawn: it takes a second, and a patched copy must never keep an old GDS
+layout:
+	$(GDS_PYTHON) layout/dac.py --out build/gds/dac.gds
+
+layout-png: layout
+	$(PYTHON_EXE) layout/dac_png.py --gds build/gds/dac.gds --out doc/dac_layout.png
 
 clean:
 	rm -rf build

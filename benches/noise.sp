@@ -9,6 +9,13 @@ rbias vdd ibias 10G
 
 xbias ibias vbn vbnc vbp vbpc ib_ota ib_cmp ib_dump vdd vss bias
 xvcm vcm vss vdd vss vcm
+
+* VCM's DC point
+* The pseudo-resistor carries under 1 fA, so on its own VCM would sit wherever the leakage puts it.
+* A copy of the cell held in reset gives the level that the reset divider leaves on VCM, and a
+* 1 TH inductor ties VCM to it at DC only (noiseless, and open against the filter in the band).
+xvcm_reset vcm_reset vdd vdd vss vcm
+lvcm vcm vcm_reset 1T
 xota vcm we vout ib_ota vdd vss ota
 xdump vcm dump ib_dump vdd vss dump
 xdac we dump vdd vdd vdd vdd vdd vss vss vss vss vss vss vss vss vss vss
@@ -51,6 +58,10 @@ cw_crossing crossing vss 10f
 .control
 set num_threads=1
 op
+let vcm_error_mv = (v(vcm) - v(vdd) / 2) * 1000
+echo "vcm_error_mv = $&vcm_error_mv"
+let tap_offset_mv = (v(xvcm.mid) - v(vcm)) * 1000
+echo "tap_offset_mv = $&tap_offset_mv"
 let offset_mv = (v(vout) - v(vcm)) * 1000
 echo "vout_offset_mv = $&offset_mv"
 if abs(offset_mv) < 50

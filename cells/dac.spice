@@ -37,33 +37,32 @@ xsource12 we dump source12 vbp vbpc vdd vss dac_source
 xsource13 we dump source13 vbp vbpc vdd vss dac_source
 xsource14 we dump source14 vbp vbpc vdd vss dac_source
 xsource15 we dump source15 vbp vbpc vdd vss dac_source
-
-* wire-load estimates: buses and gate lines across the array
-cw_we we vss 0.5p
-cw_dump dump vss 0.5p
-cw_vbn vbn vss 0.2p
-cw_vbnc vbnc vss 0.2p
-cw_vbp vbp vss 0.2p
-cw_vbpc vbpc vss 0.2p
 .ends dac
 
 * NMOS unit: two unit devices under one cascode
 .subckt dac_sink we dump enable vbn vbnc vdd vss
-xm1 drain vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit, as in the IBIAS diode
-xm2 drain vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xunit1 drain vbn vss vss dac_unit_nmos $ unit device, as in the IBIAS diode
+xunit2 drain vbn vss vss dac_unit_nmos
 xm_cascode steer vbnc drain vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two cascode units of 1/1
 xsteer we dump steer enable vdd vss dac_steer
-cw_drain drain vss 1f $ wire-load estimate
 .ends dac_sink
 
 * PMOS unit
 .subckt dac_source we dump enable vbp vbpc vdd vss
-xm1 drain vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, as in the PMOS diode
-xm2 drain vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xunit1 drain vbp vdd vdd dac_unit_pmos $ unit device, as in the PMOS diode
+xunit2 drain vbp vdd vdd dac_unit_pmos
 xm_cascode steer vbpc drain vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two cascode units of 4/4
 xsteer we dump steer enable vdd vss dac_steer
-cw_drain drain vss 1f $ wire-load estimate
 .ends dac_source
+
+* 40 nA unit devices of the whole array
+.subckt dac_unit_nmos d g s b
+xm1 d g s b sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 100 um2 for 0.75 % sigma at gm/ID 22
+.ends dac_unit_nmos
+
+.subckt dac_unit_pmos d g s b
+xm1 d g s b sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 9, VSG 0.75 V at ss_cold
+.ends dac_unit_pmos
 
 * switch pair, dummies and gate drivers of one unit
 * Both unit types steer through NMOS switches: WE and DUMP sit at VCM, where a gate at
@@ -85,10 +84,4 @@ xm_dummy_we we to_dump we vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 xm_dummy_we_steer steer to_dump steer vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_dummy_dump dump to_we dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_dummy_dump_steer steer to_we steer vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* wire-load estimates
-cw_steer steer vss 1f
-cw_to_we to_we vss 1f
-cw_to_dump to_dump vss 1f
-cw_enable enable vss 1f
 .ends dac_steer

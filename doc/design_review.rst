@@ -5,6 +5,7 @@ The plan was reviewed before design work started, by reviewers who had only the 
 Each row is a failing case that they showed, and the fix that the design now carries.
 A second reading of the plan found three more cases (rows 12 to 14).
 The changes that followed from them, and the other departures of the first circuit from the plan, were reviewed the same way by a reviewer who had only the requirements, the plan and the list of changes (rows 15 to 18).
+The first whole channel was then reviewed from its cells, benches, logic, waveforms and a clean-clone CI run (rows 19 to 24).
 
 .. list-table::
    :header-rows: 1
@@ -133,3 +134,49 @@ The changes that followed from them, and the other departures of the first circu
      - The channel bench compares each polarity's result, times its expected sign, with 40 nA, so a sign
        error fails.
      - ``tests/test_conversion.py`` (worst in both orders, and a swapped sign)
+   * - 19
+     - At ff_hot COMP rose about 1 ns after most rising clock edges and fell at the falling edge, whichever side
+       of the threshold the integrator sat, so references turned off at random and the rising ramp read
+       54.53 nA. The cell alone made 4 wrong decisions in 32 at -9 to -19 mV with a 5 ns maximum step.
+     - high
+     - The latch, its output gates, the SR pair and the Schmitt node each carry about 35 fF of MIM, so the
+       solver's truncation control follows them and no step across a clock edge can settle them in either
+       state. The logic still samples COMP on the rising edge, about 80 ns after the decision.
+     - ``comparator`` bench at every corner (``comparator_decisions``, ``comparator_margin``); ``residual`` at
+       ff_hot
+   * - 20
+     - Five PMOS units mismatch with sigma 3.4 nA against their share of IBIAS at ff_hot, three times what the
+       residual row allows; the DNL row's end-point LSB cannot see it.
+     - high
+     - A mismatch bench of the five-unit sums and both references, with 3-sigma rows of the project's own.
+       Stacked long units met those rows but cost 1200 more transistors and 210 us of start-up, so they are not
+       in the channel yet.
+     - ``mismatch`` (30 samples at tt); listed as pending
+   * - 21
+     - One polarity of the channel bench cost 33.9 CPU minutes at tt and about 45 at ff_hot, past what CI can
+       hold on a 2-core machine.
+     - high
+     - The bench clock is gated during reset and the run stops after conversion 5, both with events identical to
+       a tight run at tt; ``option bypass=1`` moved a firing and was dropped.
+     - the channel bench's ``cpu_minutes``; still three times the aim, listed as ``ci_time``
+   * - 22
+     - The OTA gave 165 uS (ff_hot) and 185 uS (ss_cold) against 200 uS, and 57.3 dB at VCM + 0.6 V at
+       ss_cold against 60 dB.
+     - medium
+     - Regular-threshold recycling mirrors at L = 1 and 1:6, a pair twice as wide, 49 tail fingers and 20 pF of
+       compensation at WE.
+     - ``ota_loop`` rows ``ota_gm``, ``ota_gain_low``, ``ota_gain_high`` and ``phase_margin`` at every corner
+   * - 23
+     - The charge bench held DUMP with an ideal source; with the real dump buffer DUMP swings about 80 mV and
+       the worst charge at ff_hot rises from 3.81 to 4.28 fC.
+     - low
+     - The bench drives DUMP from the dump buffer and measures each change over a window in which the current
+       has settled.
+     - ``charge`` at every corner
+   * - 24
+     - VCM had no DC point in the noise bench (0.884 V at ff_hot against 0.945 V), and the reset leg's PMOS
+       switch leaked 20 nA at ff_hot into the divider tap.
+     - low
+     - The benches take VCM's operating point from a copy of the vcm cell held in reset, and both reset-leg
+       switches are at L = 0.5, which leak a few pA.
+     - ``noise`` (``vcm_error_mv``) at every corner

@@ -1,0 +1,222 @@
+swelta charge into WE at DAC code changes, drawn DAC
+
+* array supply, and the kit buffers' own
+vdd vdd 0 {vdd}
+vlogic logic 0 {vdd}
+
+* IBIAS from the bench
+iibias 0 ibias 1u
+ribias ibias 0 10g
+
+xbias ibias vbn vbnc vbp vbpc ib_ota ib_cmp ib_dump vdd 0 bias
+
+* bias inputs of the OTA and comparator
+xm_ota ib_ota ib_ota vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_cmp ib_cmp ib_cmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* input held at mid-supply
+vwe we 0 {vdd/2}
+
+* VCM and the dump buffer on DUMP
+* The vcm cell is held in reset, so its reset divider sets VCM. The filter alone has no DC
+* point, and a 1 TH inductor that would give it one stalls the transient at its first step.
+xvcm vcm vdd vdd 0 vcm
+xdump vcm dump ib_dump vdd 0 dump
+
+* code sequence 0 1 -1 1 0 15 -15 15 14 15 0 7 8 7, a step every 4 us from 4 us,
+* then the de-integration sink on and off and the source on and off
+* one command source for each group of enables that move together, 1 ns edges
+vsink_1 sink_1_cmd 0 pwl(0n 0 3999.5n 0 4000.5n {vdd} 7999.5n {vdd} 8000.5n 0 11999.5n 0 12000.5n {vdd} 15999.5n {vdd} 16000.5n 0 19999.5n 0 20000.5n {vdd} 23999.5n {vdd} 24000.5n 0 27999.5n 0 28000.5n {vdd} 39999.5n {vdd} 40000.5n 0 43999.5n 0 44000.5n {vdd})
+vsink_2to7 sink_2to7_cmd 0 pwl(0n 0 19999.5n 0 20000.5n {vdd} 23999.5n {vdd} 24000.5n 0 27999.5n 0 28000.5n {vdd} 39999.5n {vdd} 40000.5n 0 43999.5n 0 44000.5n {vdd})
+vsink_8 sink_8_cmd 0 pwl(0n 0 19999.5n 0 20000.5n {vdd} 23999.5n {vdd} 24000.5n 0 27999.5n 0 28000.5n {vdd} 39999.5n {vdd} 40000.5n 0 47999.5n 0 48000.5n {vdd} 51999.5n {vdd} 52000.5n 0)
+vsink_9to14 sink_9to14_cmd 0 pwl(0n 0 19999.5n 0 20000.5n {vdd} 23999.5n {vdd} 24000.5n 0 27999.5n 0 28000.5n {vdd} 39999.5n {vdd} 40000.5n 0)
+vsink_15 sink_15_cmd 0 pwl(0n 0 19999.5n 0 20000.5n {vdd} 23999.5n {vdd} 24000.5n 0 27999.5n 0 28000.5n {vdd} 31999.5n {vdd} 32000.5n 0 35999.5n 0 36000.5n {vdd} 39999.5n {vdd} 40000.5n 0)
+vsource_1 source_1_cmd 0 pwl(0n 0 7999.5n 0 8000.5n {vdd} 11999.5n {vdd} 12000.5n 0 23999.5n 0 24000.5n {vdd} 27999.5n {vdd} 28000.5n 0)
+vsource_2to15 source_2to15_cmd 0 pwl(0n 0 23999.5n 0 24000.5n {vdd} 27999.5n {vdd} 28000.5n 0)
+vdeint_sink deint_sink_cmd 0 pwl(0n 0 55999.5n 0 56000.5n {vdd} 59999.5n {vdd} 60000.5n 0)
+vdeint_source deint_source_cmd 0 pwl(0n 0 63999.5n 0 64000.5n {vdd} 67999.5n {vdd} 68000.5n 0)
+
+* source resistance
+rsink_1 sink_1_cmd sink_1_in 1k
+rsink_2to7 sink_2to7_cmd sink_2to7_in 1k
+rsink_8 sink_8_cmd sink_8_in 1k
+rsink_9to14 sink_9to14_cmd sink_9to14_in 1k
+rsink_15 sink_15_cmd sink_15_in 1k
+rsource_1 source_1_cmd source_1_in 1k
+rsource_2to15 source_2to15_cmd source_2to15_in 1k
+rdeint_sink deint_sink_cmd deint_sink_in 1k
+rdeint_source deint_source_cmd deint_source_in 1k
+
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* kit buffers, one for each enable
+xbuf_sink1 sink_1_in 0 0 logic logic sink1 sky130_fd_sc_hd__buf_1
+xbuf_sink2 sink_2to7_in 0 0 logic logic sink2 sky130_fd_sc_hd__buf_1
+xbuf_sink3 sink_2to7_in 0 0 logic logic sink3 sky130_fd_sc_hd__buf_1
+xbuf_sink4 sink_2to7_in 0 0 logic logic sink4 sky130_fd_sc_hd__buf_1
+xbuf_sink5 sink_2to7_in 0 0 logic logic sink5 sky130_fd_sc_hd__buf_1
+xbuf_sink6 sink_2to7_in 0 0 logic logic sink6 sky130_fd_sc_hd__buf_1
+xbuf_sink7 sink_2to7_in 0 0 logic logic sink7 sky130_fd_sc_hd__buf_1
+xbuf_sink8 sink_8_in 0 0 logic logic sink8 sky130_fd_sc_hd__buf_1
+xbuf_sink9 sink_9to14_in 0 0 logic logic sink9 sky130_fd_sc_hd__buf_1
+xbuf_sink10 sink_9to14_in 0 0 logic logic sink10 sky130_fd_sc_hd__buf_1
+xbuf_sink11 sink_9to14_in 0 0 logic logic sink11 sky130_fd_sc_hd__buf_1
+xbuf_sink12 sink_9to14_in 0 0 logic logic sink12 sky130_fd_sc_hd__buf_1
+xbuf_sink13 sink_9to14_in 0 0 logic logic sink13 sky130_fd_sc_hd__buf_1
+xbuf_sink14 sink_9to14_in 0 0 logic logic sink14 sky130_fd_sc_hd__buf_1
+xbuf_sink15 sink_15_in 0 0 logic logic sink15 sky130_fd_sc_hd__buf_1
+xbuf_source1 source_1_in 0 0 logic logic source1 sky130_fd_sc_hd__buf_1
+xbuf_source2 source_2to15_in 0 0 logic logic source2 sky130_fd_sc_hd__buf_1
+xbuf_source3 source_2to15_in 0 0 logic logic source3 sky130_fd_sc_hd__buf_1
+xbuf_source4 source_2to15_in 0 0 logic logic source4 sky130_fd_sc_hd__buf_1
+xbuf_source5 source_2to15_in 0 0 logic logic source5 sky130_fd_sc_hd__buf_1
+xbuf_source6 source_2to15_in 0 0 logic logic source6 sky130_fd_sc_hd__buf_1
+xbuf_source7 source_2to15_in 0 0 logic logic source7 sky130_fd_sc_hd__buf_1
+xbuf_source8 source_2to15_in 0 0 logic logic source8 sky130_fd_sc_hd__buf_1
+xbuf_source9 source_2to15_in 0 0 logic logic source9 sky130_fd_sc_hd__buf_1
+xbuf_source10 source_2to15_in 0 0 logic logic source10 sky130_fd_sc_hd__buf_1
+xbuf_source11 source_2to15_in 0 0 logic logic source11 sky130_fd_sc_hd__buf_1
+xbuf_source12 source_2to15_in 0 0 logic logic source12 sky130_fd_sc_hd__buf_1
+xbuf_source13 source_2to15_in 0 0 logic logic source13 sky130_fd_sc_hd__buf_1
+xbuf_source14 source_2to15_in 0 0 logic logic source14 sky130_fd_sc_hd__buf_1
+xbuf_source15 source_2to15_in 0 0 logic logic source15 sky130_fd_sc_hd__buf_1
+xbuf_deint_sink deint_sink_in 0 0 logic logic deint_sink sky130_fd_sc_hd__buf_1
+xbuf_deint_source deint_source_in 0 0 logic logic deint_source sky130_fd_sc_hd__buf_1
+
+xdac we dump sink1 sink2 sink3 sink4 sink5 sink6 sink7 sink8 sink9 sink10 sink11 sink12
++ sink13 sink14 sink15 source1 source2 source3 source4 source5 source6 source7 source8 source9
++ source10 source11 source12 source13 source14 source15 vbn vbnc vbp vbpc vdd 0 dac
+xdeint we dump deint_sink deint_source vbn vbnc vbp vbpc vdd 0 deint
+
+* bias and deint take the unit devices and the steering cell from the DAC's schematic,
+* whose own dac subcircuit gives way to the extracted one
+.include ../cells/dac.spice
+.include ../cells/bias.spice
+.include ../cells/deint.spice
+.include ../cells/vcm.spice
+.include ../cells/dump.spice
+
+* Gear, not trapezoidal: trap rings in the current of the WE source by hundreds of nA
+* for microseconds after an edge, far above the charge we look for.
+.option method=gear reltol=1e-5
+
+.control
+set num_threads=1
+save vwe#branch vdd#branch v(dump) v(vcm)
+tran 1n 71.8u
+
+* charge beyond the ideal step: old current until the command edge, new current after it
+meas tran before_0_1 avg i(vwe) from=3.6u to=3.9u
+meas tran during_0_1 integ i(vwe) from=3.9u to=7.5u
+meas tran after_0_1 avg i(vwe) from=7.5u to=7.7u
+let q_0_1_fc = 1e15 * (during_0_1 - 0.1u * before_0_1 - 3.5u * after_0_1)
+echo q_0_1_fc = $&q_0_1_fc
+
+meas tran before_1_m1 avg i(vwe) from=7.6u to=7.9u
+meas tran during_1_m1 integ i(vwe) from=7.9u to=11.5u
+meas tran after_1_m1 avg i(vwe) from=11.5u to=11.7u
+let q_1_m1_fc = 1e15 * (during_1_m1 - 0.1u * before_1_m1 - 3.5u * after_1_m1)
+echo q_1_m1_fc = $&q_1_m1_fc
+
+meas tran before_m1_1 avg i(vwe) from=11.6u to=11.9u
+meas tran during_m1_1 integ i(vwe) from=11.9u to=15.5u
+meas tran after_m1_1 avg i(vwe) from=15.5u to=15.7u
+let q_m1_1_fc = 1e15 * (during_m1_1 - 0.1u * before_m1_1 - 3.5u * after_m1_1)
+echo q_m1_1_fc = $&q_m1_1_fc
+
+meas tran before_1_0 avg i(vwe) from=15.6u to=15.9u
+meas tran during_1_0 integ i(vwe) from=15.9u to=19.5u
+meas tran after_1_0 avg i(vwe) from=19.5u to=19.7u
+let q_1_0_fc = 1e15 * (during_1_0 - 0.1u * before_1_0 - 3.5u * after_1_0)
+echo q_1_0_fc = $&q_1_0_fc
+
+meas tran before_0_15 avg i(vwe) from=19.6u to=19.9u
+meas tran during_0_15 integ i(vwe) from=19.9u to=23.5u
+meas tran after_0_15 avg i(vwe) from=23.5u to=23.7u
+let q_0_15_fc = 1e15 * (during_0_15 - 0.1u * before_0_15 - 3.5u * after_0_15)
+echo q_0_15_fc = $&q_0_15_fc
+
+meas tran before_15_m15 avg i(vwe) from=23.6u to=23.9u
+meas tran during_15_m15 integ i(vwe) from=23.9u to=27.5u
+meas tran after_15_m15 avg i(vwe) from=27.5u to=27.7u
+let q_15_m15_fc = 1e15 * (during_15_m15 - 0.1u * before_15_m15 - 3.5u * after_15_m15)
+echo q_15_m15_fc = $&q_15_m15_fc
+
+meas tran before_m15_15 avg i(vwe) from=27.6u to=27.9u
+meas tran during_m15_15 integ i(vwe) from=27.9u to=31.5u
+meas tran after_m15_15 avg i(vwe) from=31.5u to=31.7u
+let q_m15_15_fc = 1e15 * (during_m15_15 - 0.1u * before_m15_15 - 3.5u * after_m15_15)
+echo q_m15_15_fc = $&q_m15_15_fc
+
+meas tran before_15_14 avg i(vwe) from=31.6u to=31.9u
+meas tran during_15_14 integ i(vwe) from=31.9u to=35.5u
+meas tran after_15_14 avg i(vwe) from=35.5u to=35.7u
+let q_15_14_fc = 1e15 * (during_15_14 - 0.1u * before_15_14 - 3.5u * after_15_14)
+echo q_15_14_fc = $&q_15_14_fc
+
+meas tran before_14_15 avg i(vwe) from=35.6u to=35.9u
+meas tran during_14_15 integ i(vwe) from=35.9u to=39.5u
+meas tran after_14_15 avg i(vwe) from=39.5u to=39.7u
+let q_14_15_fc = 1e15 * (during_14_15 - 0.1u * before_14_15 - 3.5u * after_14_15)
+echo q_14_15_fc = $&q_14_15_fc
+
+meas tran before_15_0 avg i(vwe) from=39.6u to=39.9u
+meas tran during_15_0 integ i(vwe) from=39.9u to=43.5u
+meas tran after_15_0 avg i(vwe) from=43.5u to=43.7u
+let q_15_0_fc = 1e15 * (during_15_0 - 0.1u * before_15_0 - 3.5u * after_15_0)
+echo q_15_0_fc = $&q_15_0_fc
+
+meas tran before_7_8 avg i(vwe) from=47.6u to=47.9u
+meas tran during_7_8 integ i(vwe) from=47.9u to=51.5u
+meas tran after_7_8 avg i(vwe) from=51.5u to=51.7u
+let q_7_8_fc = 1e15 * (during_7_8 - 0.1u * before_7_8 - 3.5u * after_7_8)
+echo q_7_8_fc = $&q_7_8_fc
+
+meas tran before_8_7 avg i(vwe) from=51.6u to=51.9u
+meas tran during_8_7 integ i(vwe) from=51.9u to=55.5u
+meas tran after_8_7 avg i(vwe) from=55.5u to=55.7u
+let q_8_7_fc = 1e15 * (during_8_7 - 0.1u * before_8_7 - 3.5u * after_8_7)
+echo q_8_7_fc = $&q_8_7_fc
+
+meas tran before_deint_sink_on avg i(vwe) from=55.6u to=55.9u
+meas tran during_deint_sink_on integ i(vwe) from=55.9u to=59.5u
+meas tran after_deint_sink_on avg i(vwe) from=59.5u to=59.7u
+let q_deint_sink_on_fc = 1e15 * (during_deint_sink_on - 0.1u * before_deint_sink_on - 3.5u * after_deint_sink_on)
+echo q_deint_sink_on_fc = $&q_deint_sink_on_fc
+
+meas tran before_deint_sink_off avg i(vwe) from=59.6u to=59.9u
+meas tran during_deint_sink_off integ i(vwe) from=59.9u to=63.5u
+meas tran after_deint_sink_off avg i(vwe) from=63.5u to=63.7u
+let q_deint_sink_off_fc = 1e15 * (during_deint_sink_off - 0.1u * before_deint_sink_off - 3.5u * after_deint_sink_off)
+echo q_deint_sink_off_fc = $&q_deint_sink_off_fc
+
+meas tran before_deint_source_on avg i(vwe) from=63.6u to=63.9u
+meas tran during_deint_source_on integ i(vwe) from=63.9u to=67.5u
+meas tran after_deint_source_on avg i(vwe) from=67.5u to=67.7u
+let q_deint_source_on_fc = 1e15 * (during_deint_source_on - 0.1u * before_deint_source_on - 3.5u * after_deint_source_on)
+echo q_deint_source_on_fc = $&q_deint_source_on_fc
+
+meas tran before_deint_source_off avg i(vwe) from=67.6u to=67.9u
+meas tran during_deint_source_off integ i(vwe) from=67.9u to=71.5u
+meas tran after_deint_source_off avg i(vwe) from=71.5u to=71.7u
+let q_deint_source_off_fc = 1e15 * (during_deint_source_off - 0.1u * before_deint_source_off - 3.5u * after_deint_source_off)
+echo q_deint_source_off_fc = $&q_deint_source_off_fc
+* worst DAC change
+* A list of values in compose reads "3.35 -0.07" as one difference, so the charges are
+* compared one by one.
+let worst = 0
+foreach change 0_1 1_m1 m1_1 1_0 0_15 15_m15 m15_15 15_14 14_15 15_0 7_8 8_7
+  let charge = abs(q_{$change}_fc)
+  if charge > worst
+    let worst = charge
+  end
+end
+echo injected_fc = $&worst
+
+* supply of bias, DAC and deint at code 0, with the bias inputs above
+meas tran supply avg i(vdd) from=0.2u to=3.9u
+let idd_array = -1e6 * supply
+echo idd_array_ua = $&idd_array
+.endc
+
+.end

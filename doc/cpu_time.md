@@ -1,20 +1,39 @@
 # Simulation time
 
-The channel bench simulates 600 us of the whole channel (start-up from 0 V, 80 us of reset and five conversions) once for each ramp polarity, in two ngspice processes of one thread each.
-It prints the CPU time of both together as `cpu_minutes`; the sign-off run's figures are in the table below.
+The channel bench simulates the whole channel from 0 V supply through the 80 us reset to the fifth conversion, once for each ramp polarity, in two ngspice processes of one thread each.
+It prints the CPU time of both together as `cpu_minutes`.
 
-Most of the time goes into device evaluation at the two clock edges of each 200 ns period: about 80% of the time points sit inside the 2 ns clock ramps, at 30 to 40 ps steps, and matrix loading takes about 72% of the CPU time.
-Two settings make the run affordable without changing the circuit: the KLU solver, and a transient truncation tolerance of 3 for the XSPICE devices (`set xtrtol=3`), which ngspice otherwise lowers to 1 whenever such devices are present.
-A study of 60 us and 560 us runs against the default settings found xtrtol 3 about 24% faster with the same events.
-At 5 and 7, a single step across a clock edge flipped the comparator's latch, a decision that a run with tight tolerances never showed, and at 7 a whole conversion was wrong; looser reltol or chgtol moved the comparator's decisions near the threshold, so neither is used.
-A print step below the clock period is also costly by itself, because ngspice uses it as the step ceiling, so the deck prints every 50 ns.
+## Where the time goes
 
-| Run | Corner | CPU minutes (both polarities) | Wall time | Machine |
+After reset every 200 ns clock period takes about 65 time points, evenly over the run (64 to 66 in every stretch from 78 us to 490 us of the tt run below).
+About 26 of them fall in the 10 ns after the rising clock edge and about 31 in the 20 ns after the falling edge, where the comparator decides.
+Matrix loading dominates, so the cost grows with the device count as much as with the time points.
+
+## Settings and what each was judged against
+
+Every setting below was judged on the events of the run (each reference firing's first and last clock, and VALID), compared clock by clock with `python3 -m swelta.events`.
+The reference is a run of the rising ramp at tt with reltol 1e-4, the default XSPICE truncation tolerance and the clock running through reset, from 0 to 250 us (reset and the first two conversions), which took 59.8 CPU minutes.
+
+| Setting | Kept | Events against the reference, 81 to 249 us |
+|---|---|---|
+| KLU solver, XSPICE truncation tolerance 3, print step 50 ns | yes | identical |
+| Clock gated during reset (a burst of 50 periods for the DAC load, then the clock again from 78 us on the same grid) | yes | identical |
+| Run stopped when VALID of conversion 5 falls (`stop when`, `resume`) | yes | not in the window; conversions 4 and 5 read 39.43 nA with it |
+| `option bypass=1` | no | parted at the third event (a source firing 12 clocks longer); the working electrode drifted by 4.4 mV over 400 us and the residual read 31.4 nA against 39.43 nA |
+
+With the clock gated, the 78 us before the clock returns hold 3,603 time points in the tt run, where a running clock would put about 25,000 there.
+
+## Measured runs
+
+| Run | Corner | Circuit | CPU minutes (both polarities) | Machine |
 |---|---|---|---|---|
-| `.ci/run` on a clean clone | tt | 67.7 | 40.7 min for the whole run | 8 cores, every bench and corner at once |
-| the same run | ss_cold | 55.6 | | |
-| the same run | ff_hot | more than 80 | stopped at the bench's 40-minute limit | |
-| `signoff sim` of the channel bench alone | ff_hot | not printed (the bench failed) | about 45 min | 8 cores, nothing else running |
+| `signoff sim` of the channel bench | tt | schematic of the first cut with the comparator's state-node capacitors | 90.9 | 8 cores, load 7 to 12 from other runs |
+| the same | ff_hot | the same | 83.5 | the same |
 
-The ff_hot run is the slowest, and in the whole run it did not finish within the 40 minutes that the bench then allowed, so that `.ci/run` failed; the limit is now 100 minutes.
-A whole `.ci/run` therefore takes about 45 to 50 minutes on 8 cores, over the 30 minutes aimed at; on a 2-core machine the six channel simulations would run three times as long, past CI's 120 minutes.
+CPU time on a loaded machine runs high, because the cores are shared with hyper-threads, so these figures are upper bounds for an idle machine.
+At about 45 CPU minutes a polarity the bench is three times the 15 minutes aimed at, and a whole `.ci/run` needs about 270 CPU minutes for the channel alone, against 100 for all of CI; this is listed in the pending list as `ci_time`.
+
+## Levers not yet taken
+
+- VALID from the second conversion. With the reset clock gated, the conversions after reset are the whole cost, and conversions 2 and 3 would save 40 % if they read like 4 and 5. At tt they do not yet (92, 63, 54 and 52 reference clocks in the first four frames), because RE starts its ramp only when reset ends and the double layer's current rises through its 10 us time constant while the DAC already cancels 400 nA. RE ramping through reset, as it does in use, removes that transient. Moving VALID changes the architecture and needs its own review.
+- Fewer devices. The DAC and its bias hold half of the channel's transistors, and a unit device drawn as a stack of long gates multiplies them (see the note on matching by stacked units).
