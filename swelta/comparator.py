@@ -17,11 +17,11 @@ class BadWaveform(ValueError):
     pass
 
 
-def read_waveform(path):
-    """Columns time, clk_core, comp, vout and vcm from wrdata's paired columns."""
+def read_wrdata(path, vectors):
+    """Time and one column for each vector from wrdata's (time, value) pairs."""
     path = Path(path)
     if not path.is_file():
-        raise BadWaveform(f"{path}: no such file; did the comparator deck run?")
+        raise BadWaveform(f"{path}: no such file; did the deck run?")
     rows = []
     for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
         words = line.split()
@@ -31,16 +31,21 @@ def read_waveform(path):
             values = [float(word) for word in words]
         except ValueError:
             raise BadWaveform(f"{path}:{number}: not a number in {line.strip()!r}") from None
-        if len(values) != 8 or not all(map(math.isfinite, values)):
-            raise BadWaveform(f"{path}:{number}: expected 8 finite columns, got {line.strip()!r}")
-        if len({values[0], values[2], values[4], values[6]}) != 1:
-            raise BadWaveform(f"{path}:{number}: the four vectors disagree on time")
-        rows.append((values[0], values[1], values[3], values[5], values[7]))
+        if len(values) != 2 * vectors or not all(map(math.isfinite, values)):
+            raise BadWaveform(f"{path}:{number}: expected {2 * vectors} finite columns, got {line.strip()!r}")
+        if len(set(values[::2])) != 1:
+            raise BadWaveform(f"{path}:{number}: the vectors disagree on time")
+        rows.append([values[0], *values[1::2]])
     if len(rows) < 2:
         raise BadWaveform(f"{path}: fewer than two time points")
-    if any(later[0] <= earlier[0] for earlier, later in zip(rows, rows[1:])):
-        raise BadWaveform(f"{path}: time does not increase")
+    if any(later[0] < earlier[0] for earlier, later in zip(rows, rows[1:])):
+        raise BadWaveform(f"{path}: time runs backwards")
     return [list(column) for column in zip(*rows)]
+
+
+def read_waveform(path):
+    """Columns time, clk_core, comp, vout and vcm of the comparator bench."""
+    return read_wrdata(path, 4)
 
 
 def crossings(time, values, level, direction=0):

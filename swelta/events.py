@@ -1,9 +1,7 @@
 """Compare the events of two channel runs: reference firings and VALID, by clock edge."""
-import math
 import sys
-from pathlib import Path
 
-from swelta.comparator import BadWaveform, crossings
+from swelta.comparator import BadWaveform, crossings, read_wrdata
 
 FIRST_EDGE = 1e-6
 PERIOD = 200e-9
@@ -14,26 +12,8 @@ EVENT_SIGNALS = ["valid", "ref_sink", "ref_source"]
 
 
 def read_channel_waveform(path):
-    path = Path(path)
-    if not path.is_file():
-        raise BadWaveform(f"{path}: no such file")
-    time, columns = [], {name: [] for name in SIGNALS}
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise BadWaveform(f"{path}:{number}: not a number in {line.strip()!r}") from None
-        if len(values) != 2 * len(SIGNALS) or not all(map(math.isfinite, values)):
-            raise BadWaveform(f"{path}:{number}: expected {2 * len(SIGNALS)} finite columns")
-        time.append(values[0])
-        for index, name in enumerate(SIGNALS):
-            columns[name].append(values[2 * index + 1])
-    if len(time) < 2:
-        raise BadWaveform(f"{path}: fewer than two time points")
-    return time, columns
+    time, *values = read_wrdata(path, len(SIGNALS))
+    return time, dict(zip(SIGNALS, values))
 
 
 def events(time, columns, level, start, stop):
