@@ -96,9 +96,8 @@ xdeint we dump deint_sink deint_source vbn vbnc vbp vbpc vdd 0 deint
 
 .control
 set num_threads=1
-save vwe#branch vdd#branch v(dump) v(vcm)
+save vwe#branch vdd#branch
 tran 1n 38.7u
-wrdata /work/main/build/work/frontend_explore/charge_wave.txt i(vwe) v(dump) v(vcm)
 
 * charge beyond the ideal step: old current until the command edge, new current after it
 * The integral runs 1.4 us past a small change and 2.5 us past a large one, where the current
@@ -199,8 +198,15 @@ meas tran after_deint_source_off avg i(vwe) from=38.3u to=38.6u
 let q_deint_source_off_fc = 1e15 * (during_deint_source_off - 0.1u * before_deint_source_off - 1.4u * after_deint_source_off)
 echo q_deint_source_off_fc = $&q_deint_source_off_fc
 * worst DAC change
-compose charges values $&q_0_1_fc $&q_1_m1_fc $&q_m1_1_fc $&q_1_0_fc $&q_0_15_fc $&q_15_m15_fc $&q_m15_15_fc $&q_15_14_fc $&q_14_15_fc $&q_15_0_fc $&q_7_8_fc $&q_8_7_fc
-let worst = vecmax(abs(charges))
+* A list of values in compose reads "3.35 -0.07" as one difference, so the charges are
+* compared one by one.
+let worst = 0
+foreach change 0_1 1_m1 m1_1 1_0 0_15 15_m15 m15_15 15_14 14_15 15_0 7_8 8_7
+  let charge = abs(q_{$change}_fc)
+  if charge > worst
+    let worst = charge
+  end
+end
 echo injected_fc = $&worst
 
 * supply of bias, DAC and deint at code 0, with the bias inputs above

@@ -23,18 +23,20 @@ vwe we 0 {vdd/2}
 xvcm vcm vdd vdd 0 vcm
 xdump vcm dump ib_dump vdd 0 dump
 
-* code sequence 0 1 -1 1 0 15 -15 15 14 15 0 7 8 7, a step every 4 us from 4 us,
-* then the de-integration sink on and off and the source on and off
-* one command source for each group of enables that move together, 1 ns edges
-vsink_1 sink_1_cmd 0 pwl(0n 0 3999.5n 0 4000.5n {vdd} 7999.5n {vdd} 8000.5n 0 11999.5n 0 12000.5n {vdd} 15999.5n {vdd} 16000.5n 0 19999.5n 0 20000.5n {vdd} 23999.5n {vdd} 24000.5n 0 27999.5n 0 28000.5n {vdd} 39999.5n {vdd} 40000.5n 0 43999.5n 0 44000.5n {vdd})
-vsink_2to7 sink_2to7_cmd 0 pwl(0n 0 19999.5n 0 20000.5n {vdd} 23999.5n {vdd} 24000.5n 0 27999.5n 0 28000.5n {vdd} 39999.5n {vdd} 40000.5n 0 43999.5n 0 44000.5n {vdd})
-vsink_8 sink_8_cmd 0 pwl(0n 0 19999.5n 0 20000.5n {vdd} 23999.5n {vdd} 24000.5n 0 27999.5n 0 28000.5n {vdd} 39999.5n {vdd} 40000.5n 0 47999.5n 0 48000.5n {vdd} 51999.5n {vdd} 52000.5n 0)
-vsink_9to14 sink_9to14_cmd 0 pwl(0n 0 19999.5n 0 20000.5n {vdd} 23999.5n {vdd} 24000.5n 0 27999.5n 0 28000.5n {vdd} 39999.5n {vdd} 40000.5n 0)
-vsink_15 sink_15_cmd 0 pwl(0n 0 19999.5n 0 20000.5n {vdd} 23999.5n {vdd} 24000.5n 0 27999.5n 0 28000.5n {vdd} 31999.5n {vdd} 32000.5n 0 35999.5n 0 36000.5n {vdd} 39999.5n {vdd} 40000.5n 0)
-vsource_1 source_1_cmd 0 pwl(0n 0 7999.5n 0 8000.5n {vdd} 11999.5n {vdd} 12000.5n 0 23999.5n 0 24000.5n {vdd} 27999.5n {vdd} 28000.5n 0)
-vsource_2to15 source_2to15_cmd 0 pwl(0n 0 23999.5n 0 24000.5n {vdd} 27999.5n {vdd} 28000.5n 0)
-vdeint_sink deint_sink_cmd 0 pwl(0n 0 55999.5n 0 56000.5n {vdd} 59999.5n {vdd} 60000.5n 0)
-vdeint_source deint_source_cmd 0 pwl(0n 0 63999.5n 0 64000.5n {vdd} 67999.5n {vdd} 68000.5n 0)
+* code sequence 0 1 -1 1 0 15 -15 15 14 15 0 7 8 7 from 1 us, then the de-integration sink
+* on and off and the source on and off; one command source for each group of enables that
+* move together, 1 ns edges
+* After a change of 14 or more units DUMP takes its buffer 2.5 us to settle, so those steps
+* are 3 us apart and the rest 1.9 us.
+vsink_1 sink_1_cmd 0 pwl(0n 0 999.5n 0 1000.5n {vdd} 2899.5n {vdd} 2900.5n 0 4799.5n 0 4800.5n {vdd} 6699.5n {vdd} 6700.5n 0 8599.5n 0 8600.5n {vdd} 11599.5n {vdd} 11600.5n 0 14599.5n 0 14600.5n {vdd} 21399.5n {vdd} 21400.5n 0 24399.5n 0 24400.5n {vdd})
+vsink_2to7 sink_2to7_cmd 0 pwl(0n 0 8599.5n 0 8600.5n {vdd} 11599.5n {vdd} 11600.5n 0 14599.5n 0 14600.5n {vdd} 21399.5n {vdd} 21400.5n 0 24399.5n 0 24400.5n {vdd})
+vsink_8 sink_8_cmd 0 pwl(0n 0 8599.5n 0 8600.5n {vdd} 11599.5n {vdd} 11600.5n 0 14599.5n 0 14600.5n {vdd} 21399.5n {vdd} 21400.5n 0 27399.5n 0 27400.5n {vdd} 29299.5n {vdd} 29300.5n 0)
+vsink_9to14 sink_9to14_cmd 0 pwl(0n 0 8599.5n 0 8600.5n {vdd} 11599.5n {vdd} 11600.5n 0 14599.5n 0 14600.5n {vdd} 21399.5n {vdd} 21400.5n 0)
+vsink_15 sink_15_cmd 0 pwl(0n 0 8599.5n 0 8600.5n {vdd} 11599.5n {vdd} 11600.5n 0 14599.5n 0 14600.5n {vdd} 17599.5n {vdd} 17600.5n 0 19499.5n 0 19500.5n {vdd} 21399.5n {vdd} 21400.5n 0)
+vsource_1 source_1_cmd 0 pwl(0n 0 2899.5n 0 2900.5n {vdd} 4799.5n {vdd} 4800.5n 0 11599.5n 0 11600.5n {vdd} 14599.5n {vdd} 14600.5n 0)
+vsource_2to15 source_2to15_cmd 0 pwl(0n 0 11599.5n 0 11600.5n {vdd} 14599.5n {vdd} 14600.5n 0)
+vdeint_sink deint_sink_cmd 0 pwl(0n 0 31199.5n 0 31200.5n {vdd} 33099.5n {vdd} 33100.5n 0)
+vdeint_source deint_source_cmd 0 pwl(0n 0 34999.5n 0 35000.5n {vdd} 36899.5n {vdd} 36900.5n 0)
 
 * source resistance
 rsink_1 sink_1_cmd sink_1_in 1k
@@ -103,103 +105,105 @@ xdeint we dump deint_sink deint_source vbn vbnc vbp vbpc vdd 0 deint
 .control
 set num_threads=1
 save vwe#branch vdd#branch v(dump) v(vcm)
-tran 1n 71.8u
+tran 1n 38.7u
 
 * charge beyond the ideal step: old current until the command edge, new current after it
-meas tran before_0_1 avg i(vwe) from=3.6u to=3.9u
-meas tran during_0_1 integ i(vwe) from=3.9u to=7.5u
-meas tran after_0_1 avg i(vwe) from=7.5u to=7.7u
-let q_0_1_fc = 1e15 * (during_0_1 - 0.1u * before_0_1 - 3.5u * after_0_1)
+* The integral runs 1.4 us past a small change and 2.5 us past a large one, where the current
+* is within 20 pA of its final value at ff_hot.
+meas tran before_0_1 avg i(vwe) from=0.6u to=0.9u
+meas tran during_0_1 integ i(vwe) from=0.9u to=2.4u
+meas tran after_0_1 avg i(vwe) from=2.4u to=2.7u
+let q_0_1_fc = 1e15 * (during_0_1 - 0.1u * before_0_1 - 1.4u * after_0_1)
 echo q_0_1_fc = $&q_0_1_fc
 
-meas tran before_1_m1 avg i(vwe) from=7.6u to=7.9u
-meas tran during_1_m1 integ i(vwe) from=7.9u to=11.5u
-meas tran after_1_m1 avg i(vwe) from=11.5u to=11.7u
-let q_1_m1_fc = 1e15 * (during_1_m1 - 0.1u * before_1_m1 - 3.5u * after_1_m1)
+meas tran before_1_m1 avg i(vwe) from=2.5u to=2.8u
+meas tran during_1_m1 integ i(vwe) from=2.8u to=4.3u
+meas tran after_1_m1 avg i(vwe) from=4.3u to=4.6u
+let q_1_m1_fc = 1e15 * (during_1_m1 - 0.1u * before_1_m1 - 1.4u * after_1_m1)
 echo q_1_m1_fc = $&q_1_m1_fc
 
-meas tran before_m1_1 avg i(vwe) from=11.6u to=11.9u
-meas tran during_m1_1 integ i(vwe) from=11.9u to=15.5u
-meas tran after_m1_1 avg i(vwe) from=15.5u to=15.7u
-let q_m1_1_fc = 1e15 * (during_m1_1 - 0.1u * before_m1_1 - 3.5u * after_m1_1)
+meas tran before_m1_1 avg i(vwe) from=4.4u to=4.7u
+meas tran during_m1_1 integ i(vwe) from=4.7u to=6.2u
+meas tran after_m1_1 avg i(vwe) from=6.2u to=6.5u
+let q_m1_1_fc = 1e15 * (during_m1_1 - 0.1u * before_m1_1 - 1.4u * after_m1_1)
 echo q_m1_1_fc = $&q_m1_1_fc
 
-meas tran before_1_0 avg i(vwe) from=15.6u to=15.9u
-meas tran during_1_0 integ i(vwe) from=15.9u to=19.5u
-meas tran after_1_0 avg i(vwe) from=19.5u to=19.7u
-let q_1_0_fc = 1e15 * (during_1_0 - 0.1u * before_1_0 - 3.5u * after_1_0)
+meas tran before_1_0 avg i(vwe) from=6.3u to=6.6u
+meas tran during_1_0 integ i(vwe) from=6.6u to=8.1u
+meas tran after_1_0 avg i(vwe) from=8.1u to=8.4u
+let q_1_0_fc = 1e15 * (during_1_0 - 0.1u * before_1_0 - 1.4u * after_1_0)
 echo q_1_0_fc = $&q_1_0_fc
 
-meas tran before_0_15 avg i(vwe) from=19.6u to=19.9u
-meas tran during_0_15 integ i(vwe) from=19.9u to=23.5u
-meas tran after_0_15 avg i(vwe) from=23.5u to=23.7u
-let q_0_15_fc = 1e15 * (during_0_15 - 0.1u * before_0_15 - 3.5u * after_0_15)
+meas tran before_0_15 avg i(vwe) from=8.2u to=8.5u
+meas tran during_0_15 integ i(vwe) from=8.5u to=11.1u
+meas tran after_0_15 avg i(vwe) from=11.1u to=11.4u
+let q_0_15_fc = 1e15 * (during_0_15 - 0.1u * before_0_15 - 2.5u * after_0_15)
 echo q_0_15_fc = $&q_0_15_fc
 
-meas tran before_15_m15 avg i(vwe) from=23.6u to=23.9u
-meas tran during_15_m15 integ i(vwe) from=23.9u to=27.5u
-meas tran after_15_m15 avg i(vwe) from=27.5u to=27.7u
-let q_15_m15_fc = 1e15 * (during_15_m15 - 0.1u * before_15_m15 - 3.5u * after_15_m15)
+meas tran before_15_m15 avg i(vwe) from=11.2u to=11.5u
+meas tran during_15_m15 integ i(vwe) from=11.5u to=14.1u
+meas tran after_15_m15 avg i(vwe) from=14.1u to=14.4u
+let q_15_m15_fc = 1e15 * (during_15_m15 - 0.1u * before_15_m15 - 2.5u * after_15_m15)
 echo q_15_m15_fc = $&q_15_m15_fc
 
-meas tran before_m15_15 avg i(vwe) from=27.6u to=27.9u
-meas tran during_m15_15 integ i(vwe) from=27.9u to=31.5u
-meas tran after_m15_15 avg i(vwe) from=31.5u to=31.7u
-let q_m15_15_fc = 1e15 * (during_m15_15 - 0.1u * before_m15_15 - 3.5u * after_m15_15)
+meas tran before_m15_15 avg i(vwe) from=14.2u to=14.5u
+meas tran during_m15_15 integ i(vwe) from=14.5u to=17.1u
+meas tran after_m15_15 avg i(vwe) from=17.1u to=17.4u
+let q_m15_15_fc = 1e15 * (during_m15_15 - 0.1u * before_m15_15 - 2.5u * after_m15_15)
 echo q_m15_15_fc = $&q_m15_15_fc
 
-meas tran before_15_14 avg i(vwe) from=31.6u to=31.9u
-meas tran during_15_14 integ i(vwe) from=31.9u to=35.5u
-meas tran after_15_14 avg i(vwe) from=35.5u to=35.7u
-let q_15_14_fc = 1e15 * (during_15_14 - 0.1u * before_15_14 - 3.5u * after_15_14)
+meas tran before_15_14 avg i(vwe) from=17.2u to=17.5u
+meas tran during_15_14 integ i(vwe) from=17.5u to=19u
+meas tran after_15_14 avg i(vwe) from=19u to=19.3u
+let q_15_14_fc = 1e15 * (during_15_14 - 0.1u * before_15_14 - 1.4u * after_15_14)
 echo q_15_14_fc = $&q_15_14_fc
 
-meas tran before_14_15 avg i(vwe) from=35.6u to=35.9u
-meas tran during_14_15 integ i(vwe) from=35.9u to=39.5u
-meas tran after_14_15 avg i(vwe) from=39.5u to=39.7u
-let q_14_15_fc = 1e15 * (during_14_15 - 0.1u * before_14_15 - 3.5u * after_14_15)
+meas tran before_14_15 avg i(vwe) from=19.1u to=19.4u
+meas tran during_14_15 integ i(vwe) from=19.4u to=20.9u
+meas tran after_14_15 avg i(vwe) from=20.9u to=21.2u
+let q_14_15_fc = 1e15 * (during_14_15 - 0.1u * before_14_15 - 1.4u * after_14_15)
 echo q_14_15_fc = $&q_14_15_fc
 
-meas tran before_15_0 avg i(vwe) from=39.6u to=39.9u
-meas tran during_15_0 integ i(vwe) from=39.9u to=43.5u
-meas tran after_15_0 avg i(vwe) from=43.5u to=43.7u
-let q_15_0_fc = 1e15 * (during_15_0 - 0.1u * before_15_0 - 3.5u * after_15_0)
+meas tran before_15_0 avg i(vwe) from=21u to=21.3u
+meas tran during_15_0 integ i(vwe) from=21.3u to=23.9u
+meas tran after_15_0 avg i(vwe) from=23.9u to=24.2u
+let q_15_0_fc = 1e15 * (during_15_0 - 0.1u * before_15_0 - 2.5u * after_15_0)
 echo q_15_0_fc = $&q_15_0_fc
 
-meas tran before_7_8 avg i(vwe) from=47.6u to=47.9u
-meas tran during_7_8 integ i(vwe) from=47.9u to=51.5u
-meas tran after_7_8 avg i(vwe) from=51.5u to=51.7u
-let q_7_8_fc = 1e15 * (during_7_8 - 0.1u * before_7_8 - 3.5u * after_7_8)
+meas tran before_7_8 avg i(vwe) from=27u to=27.3u
+meas tran during_7_8 integ i(vwe) from=27.3u to=28.8u
+meas tran after_7_8 avg i(vwe) from=28.8u to=29.1u
+let q_7_8_fc = 1e15 * (during_7_8 - 0.1u * before_7_8 - 1.4u * after_7_8)
 echo q_7_8_fc = $&q_7_8_fc
 
-meas tran before_8_7 avg i(vwe) from=51.6u to=51.9u
-meas tran during_8_7 integ i(vwe) from=51.9u to=55.5u
-meas tran after_8_7 avg i(vwe) from=55.5u to=55.7u
-let q_8_7_fc = 1e15 * (during_8_7 - 0.1u * before_8_7 - 3.5u * after_8_7)
+meas tran before_8_7 avg i(vwe) from=28.9u to=29.2u
+meas tran during_8_7 integ i(vwe) from=29.2u to=30.7u
+meas tran after_8_7 avg i(vwe) from=30.7u to=31u
+let q_8_7_fc = 1e15 * (during_8_7 - 0.1u * before_8_7 - 1.4u * after_8_7)
 echo q_8_7_fc = $&q_8_7_fc
 
-meas tran before_deint_sink_on avg i(vwe) from=55.6u to=55.9u
-meas tran during_deint_sink_on integ i(vwe) from=55.9u to=59.5u
-meas tran after_deint_sink_on avg i(vwe) from=59.5u to=59.7u
-let q_deint_sink_on_fc = 1e15 * (during_deint_sink_on - 0.1u * before_deint_sink_on - 3.5u * after_deint_sink_on)
+meas tran before_deint_sink_on avg i(vwe) from=30.8u to=31.1u
+meas tran during_deint_sink_on integ i(vwe) from=31.1u to=32.6u
+meas tran after_deint_sink_on avg i(vwe) from=32.6u to=32.9u
+let q_deint_sink_on_fc = 1e15 * (during_deint_sink_on - 0.1u * before_deint_sink_on - 1.4u * after_deint_sink_on)
 echo q_deint_sink_on_fc = $&q_deint_sink_on_fc
 
-meas tran before_deint_sink_off avg i(vwe) from=59.6u to=59.9u
-meas tran during_deint_sink_off integ i(vwe) from=59.9u to=63.5u
-meas tran after_deint_sink_off avg i(vwe) from=63.5u to=63.7u
-let q_deint_sink_off_fc = 1e15 * (during_deint_sink_off - 0.1u * before_deint_sink_off - 3.5u * after_deint_sink_off)
+meas tran before_deint_sink_off avg i(vwe) from=32.7u to=33u
+meas tran during_deint_sink_off integ i(vwe) from=33u to=34.5u
+meas tran after_deint_sink_off avg i(vwe) from=34.5u to=34.8u
+let q_deint_sink_off_fc = 1e15 * (during_deint_sink_off - 0.1u * before_deint_sink_off - 1.4u * after_deint_sink_off)
 echo q_deint_sink_off_fc = $&q_deint_sink_off_fc
 
-meas tran before_deint_source_on avg i(vwe) from=63.6u to=63.9u
-meas tran during_deint_source_on integ i(vwe) from=63.9u to=67.5u
-meas tran after_deint_source_on avg i(vwe) from=67.5u to=67.7u
-let q_deint_source_on_fc = 1e15 * (during_deint_source_on - 0.1u * before_deint_source_on - 3.5u * after_deint_source_on)
+meas tran before_deint_source_on avg i(vwe) from=34.6u to=34.9u
+meas tran during_deint_source_on integ i(vwe) from=34.9u to=36.4u
+meas tran after_deint_source_on avg i(vwe) from=36.4u to=36.7u
+let q_deint_source_on_fc = 1e15 * (during_deint_source_on - 0.1u * before_deint_source_on - 1.4u * after_deint_source_on)
 echo q_deint_source_on_fc = $&q_deint_source_on_fc
 
-meas tran before_deint_source_off avg i(vwe) from=67.6u to=67.9u
-meas tran during_deint_source_off integ i(vwe) from=67.9u to=71.5u
-meas tran after_deint_source_off avg i(vwe) from=71.5u to=71.7u
-let q_deint_source_off_fc = 1e15 * (during_deint_source_off - 0.1u * before_deint_source_off - 3.5u * after_deint_source_off)
+meas tran before_deint_source_off avg i(vwe) from=36.5u to=36.8u
+meas tran during_deint_source_off integ i(vwe) from=36.8u to=38.3u
+meas tran after_deint_source_off avg i(vwe) from=38.3u to=38.6u
+let q_deint_source_off_fc = 1e15 * (during_deint_source_off - 0.1u * before_deint_source_off - 1.4u * after_deint_source_off)
 echo q_deint_source_off_fc = $&q_deint_source_off_fc
 * worst DAC change
 * A list of values in compose reads "3.35 -0.07" as one difference, so the charges are
@@ -214,7 +218,7 @@ end
 echo injected_fc = $&worst
 
 * supply of bias, DAC and deint at code 0, with the bias inputs above
-meas tran supply avg i(vdd) from=0.2u to=3.9u
+meas tran supply avg i(vdd) from=0.2u to=0.9u
 let idd_array = -1e6 * supply
 echo idd_array_ua = $&idd_array
 .endc

@@ -169,7 +169,7 @@ class Row:
         levels = segments // 2 if self.fold else segments
         if self.fold:
             quarter = (centres[1] - centres[0]) / 4
-            assert 2 * quarter >= width + GAP
+            assert 2 * quarter >= width + GAP and top_tap
             self.columns = [x + side * quarter for x in centres for side in (-1, 1)]
             self.drains = self.columns[1::2]
         else:

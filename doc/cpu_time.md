@@ -19,7 +19,7 @@ The reference is a run of the rising ramp at tt with reltol 1e-4, the default XS
 | KLU solver, XSPICE truncation tolerance 3, print step 50 ns | yes | identical |
 | Clock gated during reset (a burst of 50 periods for the DAC load, then the clock again from 78 us on the same grid) | yes | identical |
 | Run stopped when VALID of conversion 5 falls (`stop when`, `resume`) | yes | not in the window; conversions 4 and 5 read 39.43 nA with it |
-| `option bypass=1` | no | parted at the third event (a source firing 12 clocks longer); the working electrode drifted by 4.4 mV over 400 us and the residual read 31.4 nA against 39.43 nA |
+| `option bypass=1` | no | parted at the second firing after reset, a source firing that ended at clock 681 against 669; the working electrode then drifted by 4.4 mV over 400 us and the residual read 31.4 nA against 39.43 nA |
 
 With the clock gated, the 78 us before the clock returns hold 3,603 time points in the tt run, where a running clock would put about 25,000 there.
 

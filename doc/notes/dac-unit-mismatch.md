@@ -6,16 +6,17 @@ The channel's residual moves one for one with that sum, so the source side alone
 Cause: the unit devices were 1/20 (PMOS) and 5/20 (NMOS), about 2.2 % and 0.75 % sigma each, and the source units also carried the mismatch of a 10-unit NMOS mirror and a 10-unit PMOS diode.
 The kit's models give mismatch as a threshold shift only, so a unit's current error is gm/ID times that shift, and the PMOS threshold constant (10.9 mV um) is three times the NMOS one.
 
-Fix: every 40 nA unit is now a series stack of L=20 gates (the models stop at L=20), W=1 L=160 for the NMOS and W=2.5 L=200 for the PMOS.
+Attempt 1: every 40 nA unit as a series stack of L=20 gates (the models stop at L=20), W=1 L=160 for the NMOS and W=2.5 L=200 for the PMOS.
 The long channel puts both in strong inversion (gm/ID 8 and 5.4 at tt), which for a given area matches better than a wide device in weak inversion.
-The PMOS W/L of 1/80 is set by headroom, since VSG reaches 0.94 V at ss_cold and VBP must stay 0.7 V above VSS, and its length by matching.
-The mirror and the PMOS diode now carry all of IBIAS in 25 units each, as the IBIAS diode does.
+The PMOS width was set by headroom, since VSG reaches 0.94 V at ss_cold and VBP must stay 0.7 V above VSS.
+The mirror and the PMOS diode carried all of IBIAS in 25 units each, as the IBIAS diode does.
+A stack averages its segments less well than one device of the same area, because the segments next to the drain carry most of the voltage and little of the charge, so the measured unit sigma came out near 0.3 %, about 1.3 times the estimate.
+The mismatch bench met all four of its rows with these units: in 30 samples at tt on the schematic, mean plus or minus 3 sigma spanned -1.59 to 1.46 nA (sink units), -1.48 to 1.41 nA (source units), -0.46 to 0.37 % and -0.45 to 0.40 % (references), and at ss_cold at most 1.68 nA and 0.50 %.
+No 30-sample run was made at ff_hot with these sizes.
 
-A stack averages its segments less well than one device of the same area, because the segments next to the drain carry most of the voltage and little of the charge.
-The measured unit sigma came out near 0.3 %, about 1.3 to 1.5 times what the stack's area and gm/ID predict, so the sizes were checked with the mismatch bench rather than taken from the Pelgrom estimate.
+The stacks were not kept, for two reasons found in the same runs.
+They added about 1200 MOSFETs to the bias, DAC and reference, and the charge bench at tt took 507 s against 109 s with the same 42k Newton iterations; a piece of the channel bench at tt ran 3.5 times slower than with the first-cut units, which puts one channel polarity near 150 CPU minutes.
+The larger gate area also slowed start-up, and in a start-up bench of the bias and the schematic DAC the source units were still about 100 nA short when the 80 us reset ended and settled to 0.4 nA only 206 to 237 us after the supply ramp, against 38 us before.
 
-The cost is 1186 more MOSFETs in the bias, DAC and reference (1662 against 476), so every bench that holds them runs longer.
-The charge bench at tt took 507 s against 109 s with the same 42k Newton iterations, and one dnl sample takes about 90 s.
-The larger PMOS gate area (30000 um2 on VBP, slewed by the 1 uA mirror) also slows start-up.
-In a scratch start-up bench with a 5 us supply ramp the five source units are still about 100 nA short at 80 us and come within 0.4 nA of their final current at 206 to 237 us, against 38 us before.
-The sink units settle within 0.4 nA by 65 us at every corner.
+The array is therefore back on the first-cut units (5/20 NMOS, 1/20 PMOS), and the mismatch rows stand as unmet in the pending list, with 3-sigma bounds of 3.14 nA (sink units), 11.52 nA (source units), 1.09 % and 3.38 % (references) in 30 samples at tt on the schematic.
+A matched array needs units that start up within reset and a channel bench that can afford them, for example a start-up boost of the gate lines during reset together with the earlier VALID that Simulation time describes under "Levers not yet taken".
