@@ -8,7 +8,7 @@ RTL := rtl/control.sv rtl/control_cosim.sv
 
 GDS_PYTHON ?= $(if $(wildcard build/venv/bin/python),build/venv/bin/python,$(PYTHON))
 
-.PHONY: all rtl gmid channel bench test unit signoff cases logic-bench clean layout layout-png
+.PHONY: all rtl gmid channel bench test unit signoff cases crossings logic-bench clean layout layout-png
 
 all: rtl
 
@@ -38,6 +38,10 @@ test: layout unit signoff
 
 cases: rtl
 	$(PYTHON) benches/cases.py
+
+# outside CI: the shortest bench of each block at the crossings of the ranges
+crossings: rtl layout
+	$(PYTHON) scripts/crossings.py | tee build/crossings.log
 
 logic-bench:
 	mkdir -p build/logic

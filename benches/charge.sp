@@ -26,8 +26,8 @@ xdump vcm dump ib_dump vdd 0 dump
 * code sequence 0 1 -1 1 0 15 -15 15 14 15 0 7 8 7 from 1 us, then the de-integration sink
 * on and off and the source on and off; one command source for each group of enables that
 * move together, 1 ns edges
-* After a change of 14 or more units DUMP takes its buffer 2.5 us to settle, so those steps
-* are 3 us apart and the rest 1.9 us.
+* After a change of 14 or more units the dump buffer needs 2.5 us to bring DUMP back to VCM,
+* so those steps are 3 us apart and the rest 1.9 us.
 vsink_1 sink_1_cmd 0 pwl(0n 0 999.5n 0 1000.5n {vdd} 2899.5n {vdd} 2900.5n 0 4799.5n 0 4800.5n {vdd} 6699.5n {vdd} 6700.5n 0 8599.5n 0 8600.5n {vdd} 11599.5n {vdd} 11600.5n 0 14599.5n 0 14600.5n {vdd} 21399.5n {vdd} 21400.5n 0 24399.5n 0 24400.5n {vdd})
 vsink_2to7 sink_2to7_cmd 0 pwl(0n 0 8599.5n 0 8600.5n {vdd} 11599.5n {vdd} 11600.5n 0 14599.5n 0 14600.5n {vdd} 21399.5n {vdd} 21400.5n 0 24399.5n 0 24400.5n {vdd})
 vsink_8 sink_8_cmd 0 pwl(0n 0 8599.5n 0 8600.5n {vdd} 11599.5n {vdd} 11600.5n 0 14599.5n 0 14600.5n {vdd} 21399.5n {vdd} 21400.5n 0 27399.5n 0 27400.5n {vdd} 29299.5n {vdd} 29300.5n 0)
@@ -197,6 +197,7 @@ meas tran during_deint_source_off integ i(vwe) from=36.8u to=38.3u
 meas tran after_deint_source_off avg i(vwe) from=38.3u to=38.6u
 let q_deint_source_off_fc = 1e15 * (during_deint_source_off - 0.1u * before_deint_source_off - 1.4u * after_deint_source_off)
 echo q_deint_source_off_fc = $&q_deint_source_off_fc
+
 * worst DAC change
 * A list of values in compose reads "3.35 -0.07" as one difference, so the charges are
 * compared one by one.

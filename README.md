@@ -35,47 +35,60 @@ Both crossings use the same threshold, so comparator and OTA offsets cancel, and
 
 ## Results
 
-Every figure below is from the schematic (transistors, estimated wire loads), from `signoff sim signoff/swelta.toml BENCH --corner CORNER` for the bench named beside it; nothing is extracted yet and the model does not exist yet.
-At tt and ss_cold the first two rows come from the channel bench inside a whole `signoff run` on a clean clone, in which the ff_hot channel run hit the bench's time limit; the ff_hot figures come from `signoff sim` of the channel bench alone, and the other rows from `signoff sim` of each bench.
-In the channel bench the falling ramp read -39.96 nA at tt and -40.28 nA at ss_cold; at ff_hot the rising ramp read 54.53 nA and the falling ramp's first measured conversion was an overrange frame, so the bench gave no figure there (pending); the table gives the polarity that lies farther from its expected value.
+Every figure below comes from the whole `signoff run signoff/swelta.toml` and `signoff run signoff/dac.toml` of `.ci/run` at commit 900efbe on a clean clone.
+The DAC is drawn (`layout/dac.py`) and simulated from its extracted netlist (capacitance only) in every bench; the other blocks are schematics with estimated wire loads, and the model does not exist yet.
+In the channel bench the other polarity read -39.72 nA (tt), -39.96 nA (ss_cold) and 39.64 nA (ff_hot); the table gives the polarity that lies farther from 40 nA.
+Noise is a .noise estimate, as ngspice has no periodic noise analysis.
 
-| Row | Limit | tt | ss_cold | ff_hot | Run |
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Converted residual, 40 nA after 400 nA subtraction (nA, worse polarity) | 37 to 43 | 39.27 | 40.28 | **54.53, missed** | `channel` |
-| Supply current, two-frame average (uA) | at most 40 (tt) | 19.59 | 19.33 | not measured | `channel` |
-| Input-referred noise per conversion (pA rms, .noise estimate) | at most 250 (stretch 120) | 89.6 | 85.8 | 95.4 | `noise` |
-| DAC DNL before trim, worst of 30 mismatch samples (LSB) | at most 0.5 | 0.044 | | | `dnl --samples 30` |
-| Charge into WE at a code or polarity change (fC) | at most 20 | 2.58 | 1.81 | 3.81 | `charge` |
-| Integrator OTA phase margin, electrode open (degrees) | at least 60 | 63.6 | 64.7 | 62.0 | `ota_loop` |
+| Converted residual, 40 nA after 400 nA subtraction, worse polarity (nA) | 37 to 43 | 39.35 | 40.70 | 39.48 | `channel` |
+| Supply current of the transistor blocks, two-frame average (uA) | at most 40 (tt) | 21.49 | | | `channel` |
+| Input-referred noise per conversion, .noise estimate (pA rms) | at most 250 (stretch 120) | 99.6 | 95.2 | 106.6 | `noise` |
+| DAC DNL before trim, worst of 30 mismatch samples (LSB) | at most 0.5 | 0.049 | | | `dnl` |
+| Charge into WE at a code or polarity change (fC) | at most 20 | 4.02 | 2.67 | 5.79 | `charge` |
+| Charge into WE, drawn DAC's own configuration (fC) | at most 20 | 3.84 | 2.79 | 5.68 | `dac_charge` |
+| Integrator OTA phase margin, electrode open (degrees) | at least 60 | 62.5 | 62.6 | 62.3 | `ota_loop` |
+| Integrator OTA gm (uS) and gain at VCM -0.6 V and +0.6 V (dB) | at least 200 and 60 | 228.9; 81.8, 70.6 | 242.6; 81.6, 64.9 | 209.3; 80.2, 73.3 | `ota_loop` |
 | Dump buffer phase margin with its load (degrees) | at least 60 | 65.9 | 65.0 | 67.2 | `dump_loop` |
+| Wrong comparator decisions, and narrowest margin to the sampling edge (ns) | 0, at least 5 | 0, 94.7 | 0, 82.3 | 0, 96.8 | `comparator` |
+| Five-unit sums, 3-sigma bound of 30 samples, sink and source (nA) | at most 2 | 3.14, 11.52 (missed) | | | `mismatch` |
+| References, 3-sigma bound of 30 samples, sink and source (%) | at most 1 | 1.09, 3.38 (missed) | | | `mismatch` |
 | Logic bench failures and unknown outputs after reset | 0 | 0, 0 | | | `logic` (Icarus) |
+| DAC layout: KLayout and Magic DRC, netgen LVS (213.2 by 87.7 um, 2234 fF of wiring) | clean, match | clean, match | | | `signoff/dac.toml` |
+
+![The drawn DAC: source units at the top, sink units at the bottom, each row in common-centroid order with a dummy at each end, cascodes and steering cells towards the WE and DUMP buses in the middle](doc/dac_layout.png)
 
 Rows that are not met, and parts that are not built yet, are listed in `signoff/pending` with their figures and reasons.
+Outside CI, each block's shortest bench was also run at the crossings of the supply, temperature and passive ranges (doc/crossings.md); the OTA misses two rows there (57.7 degrees of phase margin with low passives at ss, and 58.1 dB of gain at VCM + 0.6 V at ff, 1.71 V, 70 C).
+The mismatch rows of the project's own are the main open design item: the first-cut unit devices give a 3-sigma spread of 11.5 nA on five source units, which the residual would take one for one, and the stacked units that met those rows were not adopted (see the note on DAC unit mismatch).
 
 ## Using it
 
-The tools are the ones on a `chip` machine: ngspice 45 with d_cosim, Icarus Verilog, Python 3 with pytest, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification.
+The tools are the ones on a `chip` machine: ngspice 45 with d_cosim, Icarus Verilog, Magic, netgen and KLayout for the drawn DAC, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification.
+Python 3.11 or newer runs the measurement code; `.ci/run` makes a virtual environment in `build/venv` with pytest, NumPy and gdstk, because a system Python may refuse pip.
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list.
 
-The main job, the channel bench at tt (both ramp polarities, printing the converted residual):
+| Command | What it does | Time (8 cores) |
+|---|---|---|
+| `make layout` | draws the DAC into `build/gds/dac.gds` with `layout/dac.py` | a few seconds |
+| `make channel` | the channel bench at tt, both ramp polarities, printing the converted residual | about 45 minutes, 80 CPU minutes |
+| `make bench BENCH=comparator CORNER=ff_hot` | one bench at one corner | seconds (comparator, ota_loop, dump_loop, noise) to 10 minutes (charge) |
+| `make test` | unit tests, then `signoff run` of `signoff/swelta.toml` and `signoff/dac.toml`, whole | 52 minutes, 266 CPU minutes (the channel bench 234 of them) |
+| `make layout-png` | the picture of the drawn DAC in `doc/dac_layout.png` | seconds |
 
-    make channel
-
-The tests (unit tests, then `signoff run signoff/swelta.toml`, whole):
-
-    make test
-
-Other targets: `make bench BENCH=noise CORNER=ss_cold` runs one bench at one corner, `make gmid` regenerates the gm/ID tables in `tables/gmid` from ngspice, and `make cases` runs the two extra channel cases (5 nA input, DAC code step) at tt.
+Other targets: `make gmid` regenerates the gm/ID tables in `tables/gmid` from ngspice, `make crossings` runs the crossing benches (about 40 CPU minutes), and `make cases` runs the two extra channel cases (5 nA input, DAC code step) at tt.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block; `channel.spice` is the top |
+| `layout/` | the gdstk script that draws the DAC, and the script for its picture |
 | `rtl/` | conversion control (`control.sv`) and its d_cosim shell |
 | `tb/` | self-checking Icarus bench of the control logic |
 | `benches/` | ngspice benches and the channel bench runner |
-| `swelta/` | measurement code (conversion read-back, noise weighting) |
+| `swelta/` | measurement code (conversion read-back, noise weighting, comparator decisions, event comparison) |
 | `scripts/` | gm/ID table generator, DNL evaluation |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table and notes on design failures |
+| `signoff/` | sign-off configurations (`swelta.toml`, and `dac.toml` for the drawn DAC), the locked limits and the pending list |
+| `doc/` | design review table, simulation time, notes on design failures |

@@ -27,11 +27,19 @@ With the clock gated, the 78 us before the clock returns hold 3,603 time points 
 
 | Run | Corner | Circuit | CPU minutes (both polarities) | Machine |
 |---|---|---|---|---|
-| `signoff sim` of the channel bench | tt | schematic of the first cut with the comparator's state-node capacitors | 90.9 | 8 cores, load 7 to 12 from other runs |
+| `.ci/run` on a clean clone, commit 900efbe | tt | extracted DAC, other blocks schematic | 82.3 | 8 cores, the whole CI at once |
+| the same | ss_cold | the same | 73.6 | the same |
+| the same | ff_hot | the same | 78.4 | the same |
+| `signoff sim` of the channel bench | tt | first-cut schematic with the comparator's state-node capacitors | 90.9 | 8 cores, load 7 to 12 from other runs |
+| the same | ss_cold | the same | 79.9 | the same |
 | the same | ff_hot | the same | 83.5 | the same |
 
+The extracted DAC costs no more than its schematic did: after reset both ran at about 10 us of simulated time a CPU minute at tt.
 CPU time on a loaded machine runs high, because the cores are shared with hyper-threads, so these figures are upper bounds for an idle machine.
-At about 45 CPU minutes a polarity the bench is three times the 15 minutes aimed at, and a whole `.ci/run` needs about 270 CPU minutes for the channel alone, against 100 for all of CI; this is listed in the pending list as `ci_time`.
+
+That whole `.ci/run` took 52 minutes of wall time and 266 CPU minutes (user and system), of which the channel bench took 234, while the crossing runs of doc/crossings.md shared the machine for its first 15 minutes.
+At about 40 CPU minutes a polarity the bench is nearly three times the 15 minutes aimed at, and CI is past both its 30 minutes and its 100 CPU minutes; on a 2-core machine it would need about 135 minutes, over CI's 120.
+This is listed in the pending list as `ci_time`.
 
 ## Levers not yet taken
 

@@ -7,5 +7,12 @@ At each folding node the mirror and the input device took 13 to 16 % of the sign
 At ff_hot the input pair also runs at a gm/ID of 24, so even a lossless fold would have given only 190 uS at 9 uA of tail current.
 
 Fix: the recycling mirrors are pfet_01v8 at L=1 with a ratio of 1:6, the input pair is twice as wide, the tail has 49 fingers (9.8 uA) and the compensation capacitor at WE is 20 pF.
-The OTA now takes 12.9 uA at tt against 11.6 uA (both with its 1 uA bias), and `ota_loop` reads 228.9 uS / 70.6 dB at VCM + 0.6 V at tt, 240.3 uS / 65.0 dB at ss_cold and 215.3 uS / 73.1 dB at ff_hot, with 62.2 to 62.7 degrees of phase margin.
+The OTA now takes 12.75 uA at tt against 11.48 uA (both with its 1 uA bias). `ota_loop` reads:
+
+| Corner | gm (uS) | Gain at VCM - 0.6 V (dB) | Gain at VCM + 0.6 V (dB) | Phase margin (degrees) |
+|---|---|---|---|---|
+| tt | 228.9 | 81.8 | 70.6 | 62.5 |
+| ss_cold | 242.6 | 81.6 | 64.9 | 62.6 |
+| ff_hot | 209.3 | 80.2 | 73.3 | 62.3 |
+
 The regular-threshold mirror has a larger gate capacitance and more 1/f noise for its area. At L=2 it cost 7 degrees of phase margin, so we kept L=1 and accepted about 10 pA more input noise.
