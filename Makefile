@@ -41,7 +41,7 @@ cases: rtl
 
 # outside CI: the shortest bench of each block at the crossings of the ranges
 crossings: rtl layout
-	$(PYTHON) scripts/crossings.py | tee build/crossings.log
+	status=0; $(PYTHON) scripts/crossings.py > build/crossings.log || status=$$?; cat build/crossings.log; exit $$status
 
 logic-bench:
 	mkdir -p build/logic

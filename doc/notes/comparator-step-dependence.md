@@ -10,7 +10,7 @@ A run with reltol 1e-4 gave no such decision, and neither did the default trunca
 
 Fix: every regenerating or holding node of the comparator (both latch nodes, both gate outputs, the SR pair and the Schmitt node) carries a 4 by 4 um MIM capacitor of about 35 fF.
 Their swings are now well above the tolerance and their time constants longer than the steps at an edge, so the solver must follow them.
-The bench then made no wrong decision in 185 at tt, ss_cold and ff_hot, with decision delays of 5.1, 17.6 and 3.0 ns and at least 82 ns between any COMP transition and the logic's sampling edge.
+The bench (schematic, `signoff sim` of each corner) then made no wrong decision in 185 at tt, ss_cold and ff_hot, with decision delays of 5.1, 17.6 and 3.0 ns and at least 82 ns between any COMP transition and the logic's sampling edge.
 The capacitors cost about 0.6 uA of switching current at 5 MHz.
 
 The bench's first overload case stepped the input from +300 mV to -2 mV at once, and the preamp, whose off side sits near VDD, needed more than one clock to recover, so one decision was wrong in every run, tight ones included.

@@ -18,5 +18,5 @@ The stacks were not kept, for two reasons found in the same runs.
 They added about 1200 MOSFETs to the bias, DAC and reference, and the charge bench at tt took 507 s against 109 s with the same 42k Newton iterations; a piece of the channel bench at tt ran 3.5 times slower than with the first-cut units, which puts one channel polarity near 150 CPU minutes.
 The larger gate area also slowed start-up, and in a start-up bench of the bias and the schematic DAC the source units were still about 100 nA short when the 80 us reset ended and settled to 0.4 nA only 206 to 237 us after the supply ramp, against 38 us before.
 
-The array is therefore back on the first-cut units (5/20 NMOS, 1/20 PMOS), and the mismatch rows stand as unmet in the pending list, with 3-sigma bounds of 3.14 nA (sink units), 11.52 nA (source units), 1.09 % and 3.38 % (references) in 30 samples at tt on the schematic.
+The array is therefore back on the first-cut units (5/20 NMOS, 1/20 PMOS), and the mismatch rows stand as unmet in the pending list, with 3-sigma bounds of 3.14 nA (sink units), 11.52 nA (source units), 1.09 % and 3.38 % (references) in 30 samples at tt (`.ci/run` at commit 900efbe, DAC extracted, bias and reference schematic).
 A matched array needs units that start up within reset and a channel bench that can afford them, for example a start-up boost of the gate lines during reset together with the earlier VALID that Simulation time describes under "Levers not yet taken".
