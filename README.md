@@ -60,7 +60,9 @@ Noise is a .noise estimate, as ngspice has no periodic noise analysis.
 ![The drawn DAC: source units at the top, sink units at the bottom, each row in common-centroid order with a dummy at each end, cascodes and steering cells towards the WE and DUMP buses in the middle](doc/dac_layout.png)
 
 Rows that are not met, and parts that are not built yet, are listed in `signoff/pending` with their figures and reasons.
-Outside CI, each block's shortest bench was also run at the crossings of the supply, temperature and passive ranges (doc/crossings.md); the OTA misses two rows there (57.7 degrees of phase margin with low passives at ss, and 58.1 dB of gain at VCM + 0.6 V at ff, 1.71 V, 70 C).
+Outside CI, each block's shortest bench was also run at the crossings of the supply, temperature and passive ranges (see "Crossing runs").
+At 900efbe the OTA missed two rows there (57.7 degrees of phase margin with low passives at ss, and 58.1 dB of gain at VCM + 0.6 V at ff, 1.71 V, 70 C).
+The OTA was resized at e39627a and now meets every `ota_loop` row at the crossings and at the sign-off corners (DAC extracted, other blocks schematic). The table's OTA figures predate that change, and the channel bench has not been run on the resized OTA yet.
 The mismatch rows of the project's own are the main open design item: the first-cut unit devices give a 3-sigma spread of 11.5 nA on five source units, which the residual would take one for one, and the stacked units that met those rows were not adopted (see the note on DAC unit mismatch).
 
 ## Using it
