@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Channel cases at tt: a 5 nA input, and a DAC code step during a run."""
+"""Channel cases at tt: a 5 nA input, a DAC code step and a residual step during a run."""
 import argparse
 import resource
 import subprocess
@@ -7,93 +7,41 @@ import sys
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import channel  # noqa: E402
-from swelta.conversion import (REFERENCE_NA, MeasurementError, bus_value, flag_value,  # noqa: E402
-                               parse_figures, residual_na)
+from swelta.cases import Case, read_conversions, report  # noqa: E402
+from swelta.conversion import FIRST_VALID, MeasurementError, parse_figures  # noqa: E402
 
 CONFIG = Path("build") / "cases" / "cases.toml"
 RUN_FOLDER = Path("build") / "signoff" / "cases.sim.cases" / "spec" / "cases" / "tt"
 RESULTS = "cases.txt"
 
-CLOCK_S = 200e-9
-COUNT_FC = REFERENCE_NA * CLOCK_S * 1e6
-DOUBLE_LAYER_F = 1e-9
-BACKGROUND_A = 400e-9
-UNIT_A = 80e-9
-ALLOWANCE_NA = 3.0
-# Each window edge may leave up to one count of overshoot on C_f.
-SUM_ALLOWANCE_COUNTS = 2.0
 DAC_SWITCH = "@m.xchannel.xdac.xsink{unit}.xsteer.xm_we.msky130_fd_pr__nfet_01v8[id]"
 
-# The step run is longer than the hour that the channel bench allows one simulation.
-channel.RUN_SECONDS = 2 * 3600
+# each simulation may take the whole bench's time
+MINUTES = 120
 
+# Conversion k closes in frame k - 1 after reset, on the turn-off of the firing that started at
+# its clock 0, and VALID rises first at conversion FIRST_VALID.
+CLOCK_ZERO = 80.201e-6
+FRAME = 100e-6
+FIRST_FRAME = CLOCK_ZERO + (FIRST_VALID - 1) * FRAME
 
-@dataclass
-class Case:
-    name: str
-    faradic: float
-    code_before: int
-    conversions: int
-    stop: float
-    code_after: int = None
-    t_code_step: float = None
-
-    def __post_init__(self):
-        if self.code_after is None:
-            self.code_after = self.code_before
-
-    @property
-    def parameters(self):
-        parameters = {"polarity": 1, "faradic": self.faradic, "code_before": self.code_before,
-                      "code_after": self.code_after}
-        if self.t_code_step is not None:
-            parameters["t_code_step"] = self.t_code_step
-        return parameters
-
-    @property
-    def units(self):
-        return range(1, max(self.code_before, self.code_after) + 1)
-
-
-@dataclass
-class Conversion:
-    number: int
-    count_ref: int
-    count_tot: int
-    negative: bool
-    overrange: bool
-    start: float
-    end: float
-    applied_fc: float
-
-    @property
-    def signed_ref(self):
-        return -self.count_ref if self.negative else self.count_ref
-
-    @property
-    def reading_na(self):
-        return REFERENCE_NA * self.signed_ref / self.count_tot
-
-    @property
-    def reading_fc(self):
-        return COUNT_FC * self.signed_ref
-
-
-# Conversions are counted from reset; VALID rises first at conversion 4.
-# The step's load rises 100 ns off a clock edge, in frame 4 between the close of conversion 5
-# and the second firing at clock 250, so no reference is on when unit 6 turns on.
+# The code step's load rises 150 ns after a clock edge, in the frame where conversion FIRST_VALID + 1
+# closes (about 20 us after clock 0) and before the second firing at clock 250, so no reference is
+# on when unit 6 turns on. The residual step comes 100 ns after a clock 0, while that clock's firing
+# is on, and leaves 100 nA to integrate until clock 250.
 CASES = [
-    Case("small", faradic=5e-9, code_before=5, conversions=2, stop=500e-6),
-    Case("step", faradic=40e-9, code_before=5, code_after=6, t_code_step=520.15e-6, conversions=5, stop=810e-6),
+    Case("small", faradic=5e-9, code_before=5, conversions=2, stop=FIRST_FRAME + FRAME + 30e-6),
+    Case("step", faradic=40e-9, code_before=5, code_after=6, t_code_step=FIRST_FRAME + FRAME + 39.949e-6,
+         conversions=5, stop=FIRST_FRAME + 4 * FRAME + 30e-6),
+    Case("residual_step", faradic=0.0, faradic_after=100e-9, t_faradic_step=FIRST_FRAME + 0.1e-6, code_before=5,
+         conversions=4, stop=FIRST_FRAME + 3 * FRAME + 30e-6),
 ]
-FIRST_VALID = 4
 
 
 def control(case, vdd):
@@ -103,10 +51,9 @@ def control(case, vdd):
     lines = [
         ".control",
         "set num_threads=1",
-        "save v(valid) v(layer) v(we) " + " ".join(f"v({pin})" for pin in channel.PINS),
-        "save " + " ".join(dac + ([enable] if case.code_after != case.code_before else [])),
-        "option klu",
-        "set xtrtol=3",
+        "save v(valid) v(layer) v(we) v(xchannel.vout) v(xchannel.vcm) " + " ".join(f"v({pin})" for pin in channel.PINS),
+        "save " + " ".join(dac + ([enable] if case.code_steps else [])),
+        *channel.solver_settings(),
         f"tran 50n {case.stop * 1e6:g}u 0 100n",
         "",
         "let electrode = v(layer) - v(we)",
@@ -116,10 +63,18 @@ def control(case, vdd):
     ]
 
     # DAC step
-    if case.code_after != case.code_before:
+    if case.code_steps:
         # The unit's driver follows the supply ramp at start-up, so the search starts just before the step.
         lines += [f"meas tran t_step when {enable} = {half} td = {(case.t_code_step - 1e-6) * 1e6:g}u cross = 1",
                   'echo "swelta t_step = $&t_step"']
+
+    # integrator excursion after a residual step
+    if case.faradic_steps:
+        lines += [f"meas tran vcm_level find v(xchannel.vcm) at = {case.t_faradic_step * 1e6:g}u",
+                  f"meas tran vout_top max v(xchannel.vout) from = {case.t_faradic_step * 1e6:g}u",
+                  f"meas tran vout_bottom min v(xchannel.vout) from = {case.t_faradic_step * 1e6:g}u",
+                  "let vout_high = vout_top - vcm_level", "let vout_low = vcm_level - vout_bottom",
+                  'echo "swelta vout_high = $&vout_high"', 'echo "swelta vout_low = $&vout_low"']
 
     # conversions
     # Window edges are the VALID rises, which share the clock edge that turns the reference off.
@@ -145,7 +100,8 @@ def control(case, vdd):
 
 
 def figure_names(case):
-    names = ["t_start"] + (["t_step"] if case.code_after != case.code_before else [])
+    names = ["t_start"] + (["t_step"] if case.code_steps else [])
+    names += ["vout_high", "vout_low"] if case.faradic_steps else []
     for k in range(1, case.conversions + 1):
         names += [f"{name}_{k}" for name in ("t_valid", "electrode_step", "dac_charge")]
         names += [f"{pin}_{k}" for pin in channel.PINS]
@@ -157,88 +113,6 @@ def write_case(folder, case, header, netlist, logic, vdd):
     circuit = deck.read_text().split("\n.control", 1)[0]
     deck.write_text(circuit + "\n" + control(case, vdd))
     return deck
-
-
-def read_conversions(case, figures, vdd):
-    result = []
-    start = figures["t_start"]
-    for k in range(1, case.conversions + 1):
-        def level(pin):
-            return flag_value(figures[f"{pin}_{k}"], vdd, f"{pin}_{k}")
-
-        end = figures[f"t_valid_{k}"]
-        electrode_fc = 1e15 * (DOUBLE_LAYER_F * figures[f"electrode_step_{k}"] + case.faradic * (end - start))
-        result.append(Conversion(
-            number=FIRST_VALID + k - 1,
-            count_ref=bus_value([level(f"count_ref{bit}") for bit in range(10)]),
-            count_tot=bus_value([level(f"count_tot{bit}") for bit in range(10)]),
-            negative=level("negative"),
-            overrange=level("overrange"),
-            start=start,
-            end=end,
-            applied_fc=electrode_fc + 1e15 * figures[f"dac_charge_{k}"]))
-        start = end
-    return result
-
-
-def nominal_na(case, start, end, step_time=None):
-    """Faradic current plus background less the DAC's nominal current, averaged over one window."""
-    before = case.faradic + BACKGROUND_A - UNIT_A * case.code_before
-    after = case.faradic + BACKGROUND_A - UNIT_A * case.code_after
-    split = end if step_time is None else min(max(step_time, start), end)
-    return 1e9 * (before * (split - start) + after * (end - split)) / (end - start)
-
-
-def charge_balance(conversions):
-    """The readings' sum and the charge that entered WE over the same windows, in counts."""
-    reading = sum(conversion.reading_fc for conversion in conversions)
-    applied = sum(conversion.applied_fc for conversion in conversions)
-    return reading / COUNT_FC, applied / COUNT_FC
-
-
-def conversion_table(case, conversions, step_time):
-    rows = ["conversion  N_ref  N_tot  negative  overrange  reading_na  nominal_na  error_na  applied_na  "
-            "difference_counts"]
-    for conversion in conversions:
-        nominal = nominal_na(case, conversion.start, conversion.end, step_time)
-        applied = conversion.applied_fc * 1e-6 / (conversion.end - conversion.start)
-        difference = (conversion.reading_fc - conversion.applied_fc) / COUNT_FC
-        rows.append(f"{conversion.number:10d}  {conversion.count_ref:5d}  {conversion.count_tot:5d}  "
-                    f"{int(conversion.negative):8d}  {int(conversion.overrange):9d}  {conversion.reading_na:10.3f}  "
-                    f"{nominal:10.3f}  {conversion.reading_na - nominal:8.3f}  {applied:10.3f}  {difference:17.2f}")
-    return rows
-
-
-def report(case, conversions, figures):
-    step_time = figures.get("t_step")
-    step = f" to +{case.code_after} at {step_time * 1e6:.3f} us" if step_time is not None else ""
-    lines = [f"case {case.name}: {case.faradic * 1e9:g} nA faradic, code +{case.code_before}{step}"]
-    lines += conversion_table(case, conversions, step_time)
-    figures_out = {}
-
-    if step_time is None:
-        residual = residual_na([(c.count_ref, c.count_tot, c.negative) for c in conversions])
-        expected = nominal_na(case, conversions[0].start, conversions[-1].end)
-        verdict = "meets" if abs(residual - expected) <= ALLOWANCE_NA else "misses"
-        lines.append(f"residual {residual:.3f} nA against {expected:.3f} nA: "
-                     f"{verdict} the +-{ALLOWANCE_NA:g} nA allowance")
-        figures_out[f"{case.name}_residual_na"] = residual
-    else:
-        after = [c for c in conversions if c.end > step_time]
-        errors = [c.reading_na - nominal_na(case, c.start, c.end, step_time) for c in after]
-        off = [error for error in errors if abs(error) > ALLOWANCE_NA]
-        worst = max(errors, key=abs)
-        lines.append(f"{len(off)} of {len(after)} conversions after the step read off by more than "
-                     f"{ALLOWANCE_NA:g} nA; worst {worst:+.3f} nA")
-        figures_out[f"{case.name}_conversions_off"] = len(off)
-        figures_out[f"{case.name}_worst_error_na"] = worst
-
-    reading, applied = charge_balance(conversions)
-    verdict = "exact" if abs(reading - applied) <= SUM_ALLOWANCE_COUNTS else "not exact"
-    lines.append(f"sum of conversions {reading:.2f} counts, applied {applied:.2f} counts: {verdict} "
-                 f"(allowance {SUM_ALLOWANCE_COUNTS:g} counts)")
-    figures_out[f"{case.name}_sum_error_counts"] = reading - applied
-    return lines, figures_out
 
 
 def run():
@@ -256,7 +130,7 @@ def run():
 
     def timed(deck):
         begin = time.monotonic()
-        text = channel.simulate(deck)
+        text = channel.simulate(deck, 60 * MINUTES)
         return text, (time.monotonic() - begin) / 60
 
     with ThreadPoolExecutor(max_workers=len(decks)) as pool:
@@ -292,7 +166,7 @@ schematic = "cells/{{cell}}.spice"
 name = "cases"
 command = "python3 benches/cases.py --run"
 cell = [{listed}]
-minutes = 120
+minutes = {MINUTES}
 """)
 
 

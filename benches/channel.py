@@ -4,6 +4,7 @@ import os
 import resource
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -13,7 +14,6 @@ from swelta.conversion import (MeasurementError, bus_value, flag_value, parse_fi
                                residual_na, worst_against)
 
 EXPECTED_NA = 40.0
-RUN_SECONDS = 3600
 PINS = [f"count_ref{bit}" for bit in range(10)] + [f"count_tot{bit}" for bit in range(10)] + ["negative", "overrange"]
 FIGURES = ["t_first", "t_second", "supply_current", "vout_max", "vout_min"] + [
     f"{pin}_{which}" for pin in PINS for which in ("first", "second")]
@@ -51,11 +51,26 @@ def write_deck(folder, name, parameters, header, netlist, logic):
     return deck
 
 
-def simulate(deck):
+def bench_seconds():
+    """The bench's own time limit in the configuration, which each ngspice process also gets."""
+    config = tomllib.loads((ROOT / "signoff" / "swelta.toml").read_text())
+    for bench in config.get("bench", []):
+        if bench.get("name") == "channel" and "minutes" in bench:
+            return 60 * bench["minutes"]
+    raise MeasurementError("signoff/swelta.toml gives the channel bench no minutes")
+
+
+def solver_settings():
+    """The option lines of the channel deck's control section, for decks built on its circuit."""
+    control = (ROOT / "benches" / "channel.sp").read_text().split("\n.control", 1)[1]
+    return [line for line in control.splitlines() if line.startswith(("option ", "set xtrtol"))]
+
+
+def simulate(deck, seconds):
     log = deck.with_suffix(".log")
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handle,
-                                stderr=subprocess.STDOUT, timeout=RUN_SECONDS)
+                                stderr=subprocess.STDOUT, timeout=seconds)
     text = log.read_text()
     if result.returncode != 0:
         raise MeasurementError(f"ngspice exited {result.returncode} on {deck.name}; see {log}")
@@ -88,8 +103,9 @@ def main():
 
     decks = [write_deck(folder, "rising", {"polarity": 1}, header, netlist, logic),
              write_deck(folder, "falling", {"polarity": -1}, header, netlist, logic)]
+    seconds = bench_seconds()
     with ThreadPoolExecutor(max_workers=2) as pool:
-        logs = list(pool.map(simulate, decks))
+        logs = list(pool.map(simulate, decks, [seconds] * len(decks)))
 
     signed = []
     currents = []

@@ -4,6 +4,8 @@ import os
 import sys
 from pathlib import Path
 
+from swelta import post
+
 NAME = "comparator_waveform.txt"
 
 # Decisions closer to the threshold than this are not judged (the ramps' own crossing).
@@ -110,23 +112,14 @@ def judge(time, clock, comp, vout, vcm, vdd):
     return wrong, judged, delay, margin
 
 
-def main(argv):
-    path = Path(argv[1]) if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", ".")) / NAME
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        wrong, judged, delay, margin = judge(*read_waveform(path), vdd)
-    except KeyError:
-        print("comparator.py: SIGNOFF_VDD is not set", file=sys.stderr)
-        return 1
-    except (BadWaveform, ValueError) as error:
-        print(f"comparator.py: {error}", file=sys.stderr)
-        return 1
-    print(f"wrong_decisions = {wrong}")
-    print(f"judged_decisions = {judged}")
-    print(f"decision_delay_ns = {delay * 1e9:.4g}")
-    print(f"sample_margin_ns = {margin * 1e9:.4g}")
-    return 0
+def measure(path):
+    vdd = os.environ.get("SIGNOFF_VDD")
+    if vdd is None:
+        raise BadWaveform("SIGNOFF_VDD is not set")
+    wrong, judged, delay, margin = judge(*read_waveform(path), float(vdd))
+    return {"wrong_decisions": wrong, "judged_decisions": judged,
+            "decision_delay_ns": f"{delay * 1e9:.4g}", "sample_margin_ns": f"{margin * 1e9:.4g}"}
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(post.run(sys.argv, "comparator", NAME, measure, (BadWaveform, ValueError)))

@@ -4,6 +4,8 @@ import re
 
 REFERENCE_NA = 200.0
 FRAME_CLOCKS = 500
+# the logic raises VALID from this conversion after reset on
+FIRST_VALID = 4
 
 FIGURE_LINE = re.compile(r"^swelta (\w+) = (\S+)\s*$")
 

@@ -1,4 +1,4 @@
-"""scripts/dnl.py on synthetic transfers."""
+"""swelta.dnl on synthetic transfers."""
 
 import os
 import re
@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-SCRIPT = Path(__file__).resolve().parent.parent / "scripts" / "dnl.py"
+ROOT = Path(__file__).resolve().parent.parent
 NORMAL = 80e-9
 
 
@@ -27,8 +27,8 @@ def run(*arguments, folder=None):
     environment = dict(os.environ)
     if folder is not None:
         environment["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)],
-                          capture_output=True, text=True, env=environment)
+    return subprocess.run([sys.executable, "-m", "swelta.dnl", *map(str, arguments)],
+                          capture_output=True, text=True, env=environment, cwd=ROOT)
 
 
 def figures(done):

@@ -1,9 +1,10 @@
 """DNL and INL of the DAC transfer that benches/dnl.sp writes."""
 
 import math
-import os
 import sys
 from pathlib import Path
+
+from swelta import post
 
 CODES = list(range(-15, 16))
 NAME = "dnl_transfer.txt"
@@ -52,18 +53,10 @@ def linearity(currents):
     return max(map(abs, dnl)), max(map(abs, inl)), lsb
 
 
-def main(argv):
-    path = argv[1] if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", ".")) / NAME
-    try:
-        dnl, inl, lsb = linearity(read_transfer(path))
-    except BadTransfer as error:
-        print(f"dnl.py: {error}", file=sys.stderr)
-        return 1
-    print(f"dnl_lsb = {dnl:.6g}")
-    print(f"inl_lsb = {inl:.6g}")
-    print(f"unit_na = {lsb * 1e9:.6g}")
-    return 0
+def measure(path):
+    dnl, inl, lsb = linearity(read_transfer(path))
+    return {"dnl_lsb": f"{dnl:.6g}", "inl_lsb": f"{inl:.6g}", "unit_na": f"{lsb * 1e9:.6g}"}
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(post.run(sys.argv, "dnl", NAME, measure, BadTransfer))
