@@ -32,7 +32,7 @@ unit: rtl
 
 # The main configuration simulates the extracted DAC, so the GDS comes first.
 signoff: rtl layout
-	status=0; for config in $(CONFIG) signoff/dac.toml; do signoff run $$config || status=1; done; exit $$status
+	status=0; for config in $(CONFIG) signoff/dac.toml signoff/ota_crossings.toml; do signoff run $$config || status=1; done; exit $$status
 
 test: layout unit signoff
 
