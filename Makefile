@@ -36,7 +36,7 @@ signoff: rtl layout
 
 test: layout unit signoff
 
-cases: rtl
+cases: rtl layout
 	$(PYTHON) benches/cases.py
 
 # outside CI: the shortest bench of each block at the crossings of the ranges

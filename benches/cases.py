@@ -152,22 +152,24 @@ def run():
     return 0
 
 
+def toml_value(value):
+    if isinstance(value, list):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    return f'"{value}"' if isinstance(value, str) else str(value)
+
+
 def write_configuration():
-    cells = tomllib.loads((ROOT / "signoff" / "swelta.toml").read_text())["library"]["cells"]
-    listed = ", ".join(f'"{cell}"' for cell in cells)
+    """The main configuration's cells, each drawn or schematic as there, with the cases bench alone."""
+    main = tomllib.loads((ROOT / "signoff" / "swelta.toml").read_text())
+    cells = main["library"]["cells"]
+    text = [f'include = "signoff/swelta.limits.toml"', "", "[library]", f"cells = {toml_value(cells)}",
+            f'schematic = "{main["library"]["schematic"]}"']
+    for cell in main.get("cell", []):
+        text += ["", "[[cell]]"] + [f"{key} = {toml_value(value)}" for key, value in cell.items()]
+    text += ["", "[[bench]]", 'name = "cases"', 'command = "python3 benches/cases.py --run"',
+             f"cell = {toml_value(cells)}", f"minutes = {MINUTES}", ""]
     (ROOT / CONFIG).parent.mkdir(parents=True, exist_ok=True)
-    (ROOT / CONFIG).write_text(f"""include = "signoff/swelta.limits.toml"
-
-[library]
-cells = [{listed}]
-schematic = "cells/{{cell}}.spice"
-
-[[bench]]
-name = "cases"
-command = "python3 benches/cases.py --run"
-cell = [{listed}]
-minutes = {MINUTES}
-""")
+    (ROOT / CONFIG).write_text("\n".join(text))
 
 
 def main():

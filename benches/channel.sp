@@ -1,9 +1,11 @@
 swelta channel, 40 nA residual on a 400 nA background
 * Completed by benches/channel.py with the models, the cells, the logic model and
 * .param polarity = 1 (rising ramp, code +5, +40 nA) or -1 (falling ramp, code -5, -40 nA).
-* The case runs also set faradic, code_before, code_after and t_code_step.
+* The case runs also set faradic, faradic_after, t_faradic_step, code_before, code_after and t_code_step.
 
 .param faradic = {polarity * 40n}
+.param faradic_after = {faradic}
+.param t_faradic_step = 1
 .param code_before = 5
 .param code_after = code_before
 .param t_code_step = 1
@@ -69,7 +71,7 @@ xhost_test test_source vss vss bench bench test_mode sky130_fd_sc_hd__buf_1
 bre re 0 v = v(vdd_source) / 2 + polarity * 400 * max(time - t_reset, 0)
 rsolution re layer 10k
 cdouble layer we 1n
-ifaradic layer we {faradic}
+ifaradic layer we pwl(0 {faradic} {t_faradic_step} {faradic} {t_faradic_step + 2n} {faradic_after})
 
 xchannel we clk rst_n dac_code0 dac_code1 dac_code2 dac_code3 dac_sign dac_load test_mode
 + count_ref0 count_ref1 count_ref2 count_ref3 count_ref4 count_ref5 count_ref6 count_ref7 count_ref8 count_ref9

@@ -6,6 +6,7 @@ Each row is a failing case that they showed, and the fix that the design now car
 A second reading of the plan found three more cases (rows 12 to 14).
 The changes that followed from them, and the other departures of the first circuit from the plan, were reviewed the same way by a reviewer who had only the requirements, the plan and the list of changes (rows 15 to 18).
 The first whole channel was then reviewed from its cells, benches, logic, waveforms and a clean-clone CI run (rows 19 to 24).
+Three changes meant to make the channel bench cheaper were reviewed by a reviewer who had only the requirements, the plan and the list of changes (rows 25 to 29): VALID from the second conversion after reset, the kit buffers between the logic and the DAC's switch inputs removed, and the bench's RE ramp started before reset ends.
 
 .. list-table::
    :header-rows: 1
@@ -180,3 +181,41 @@ The first whole channel was then reviewed from its cells, benches, logic, wavefo
      - The benches take VCM's operating point from a copy of the vcm cell held in reset, and both reset-leg
        switches are at L = 0.5, which leak a few pA.
      - ``noise`` (``vcm_error_mv``) at every corner
+   * - 25
+     - With VALID from the second conversion, the first firing after release lasts only a few clocks while the
+       next lasts about 20 us, so the transit charge left at their turn-offs differs by about 0.7 pC. By hand at
+       gm = 200 uS, conversion 2 reads 7.2 nA high and conversions 2 and 3 together 3.4 nA high at 40 nA.
+     - high
+     - VALID stays from the fourth conversion. A channel run at tt with the RE ramp started at 10 us read
+       conversion 2 at 138.7 nA (rising) and -78.2 nA (falling), because WE is still 4.8 mV above its final
+       level when reset ends, so the change was dropped.
+     - the channel bench, conversions 4 and 5; the runs are in doc/cpu_time.md
+   * - 26
+     - A host that starts the scan, or loads the code, only when reset ends leaves up to 6 pC of electrode lag
+       at release, which rings through the first conversions with OVERRANGE low.
+     - medium
+     - The datasheet's host procedure must load the code during reset and treat VALID as the first usable
+       conversion. The channel bench starts the triangle at release, which is the plan's case and the harder
+       one for the first valid conversions.
+     - the channel bench at every corner
+   * - 27
+     - Near the range edge the fixed-start dual slope maps one firing's length error onto the next with gain
+       -I / (200 nA - I), which reaches -1 at 100 nA. At 95 nA an overrange frame is followed by a conversion
+       that closes 3 clocks later with N_ref = N_tot = 3, reading 200 nA with VALID high and OVERRANGE low.
+     - medium
+     - Not mended yet. The logic must keep OVERRANGE on the conversion that closes an overrange run, and the
+       datasheet must state the usable range.
+     - listed as pending (``range_edge``)
+   * - 28
+     - Removing the kit buffers between the logic and the DAC's switch inputs puts the cosimulation's ideal
+       0.5 ns ramps straight onto an analog block, and no run would then see the drivers' load or skew.
+     - medium
+     - The buffers stay in the channel top, although removing them saved about a fifth of the channel bench's
+       CPU time.
+     - ``charge`` and the channel bench, with the buffers in the netlist
+   * - 29
+     - A code register with an asynchronous clear would override a DAC_LOAD during reset, so a host that
+       loads only during reset would start with code 0 and 440 nA into WE.
+     - low
+     - The code register has no asynchronous reset and DAC_LOAD wins over reset.
+     - the logic bench's code register test (load in reset and across the release)
