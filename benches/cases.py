@@ -103,7 +103,7 @@ def figure_names(case):
     names = ["t_start"] + (["t_step"] if case.code_steps else [])
     names += ["vout_high", "vout_low"] if case.faradic_steps else []
     for k in range(1, case.conversions + 1):
-        names += [f"{name}_{k}" for name in ("t_valid", "electrode_step", "dac_charge")]
+        names += [f"{name}_{k}" for name in ("t_valid", "electrode_step")]
         names += [f"{pin}_{k}" for pin in channel.PINS]
     return names
 
@@ -125,7 +125,7 @@ def run():
         raise MeasurementError(f"{logic} is missing; run make rtl first")
     (folder / ".spiceinit").write_text(channel.INIT)
 
-    # both cases, one thread each
+    # every case, one thread each
     decks = [write_case(folder, case, header, netlist, logic, vdd) for case in CASES]
 
     def timed(deck):

@@ -117,7 +117,8 @@ def read_conversions(case, figures, vdd):
             overrange=level("overrange"),
             start=start,
             end=end,
-            applied_fc=1e15 * (electrode + figures[f"dac_charge_{k}"])))
+            applied_fc=None if f"dac_charge_{k}" not in figures else
+            1e15 * (electrode + figures[f"dac_charge_{k}"])))
         start = end
     return result
 
@@ -134,11 +135,14 @@ def conversion_table(case, conversions, step_time):
             "difference_counts"]
     for conversion in conversions:
         nominal = nominal_na(case, conversion.start, conversion.end, step_time)
-        applied = conversion.applied_fc * 1e-6 / (conversion.end - conversion.start)
-        difference = (conversion.reading_fc - conversion.applied_fc) / COUNT_FC
+        if conversion.applied_fc is None:
+            applied = difference = "-"
+        else:
+            applied = f"{conversion.applied_fc * 1e-6 / (conversion.end - conversion.start):.3f}"
+            difference = f"{(conversion.reading_fc - conversion.applied_fc) / COUNT_FC:.2f}"
         rows.append(f"{conversion.number:10d}  {conversion.count_ref:5d}  {conversion.count_tot:5d}  "
                     f"{int(conversion.negative):8d}  {int(conversion.overrange):9d}  {conversion.reading_na:10.3f}  "
-                    f"{nominal:10.3f}  {conversion.reading_na - nominal:8.3f}  {applied:10.3f}  {difference:17.2f}")
+                    f"{nominal:10.3f}  {conversion.reading_na - nominal:8.3f}  {applied:>10}  {difference:>17}")
     return rows
 
 
@@ -185,6 +189,10 @@ def report(case, conversions, figures):
                      f"below VCM: {verdict} the +-{SWING_V:g} V swing")
         printed[f"{case.name}_excursion_v"] = excursion
 
+    if any(conversion.applied_fc is None for conversion in conversions):
+        lines.append("sum of conversions against the applied charge: not measured, because the DAC's switch "
+                     "currents could not be read (an extracted DAC has no named switch devices)")
+        return lines, printed
     reading, applied = charge_balance(conversions)
     verdict = "exact" if abs(reading - applied) <= SUM_ALLOWANCE_COUNTS else "not exact"
     lines.append(f"sum of conversions {reading:.2f} counts, applied {applied:.2f} counts: {verdict} "

@@ -79,7 +79,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OP
 | `make test` | unit tests, then `signoff run` of `signoff/swelta.toml` and `signoff/dac.toml`, whole | 52 minutes, 266 CPU minutes (the channel bench 234 of them) |
 | `make layout-png` | the picture of the drawn DAC in `doc/dac_layout.png` | seconds |
 
-Other targets: `make gmid` regenerates the gm/ID tables in `tables/gmid` from ngspice, `make crossings` runs the crossing benches (most of their time goes to the charge bench), and `make cases` runs the two extra channel cases (5 nA input, DAC code step) at tt.
+Other targets: `make gmid` regenerates the gm/ID tables in `tables/gmid` from ngspice, `make crossings` runs the crossing benches (most of their time goes to the charge bench), and `make cases` runs the three extra channel cases (5 nA input, DAC code step, residual step) at tt (doc/channel_cases.md).
 
 ## Layout of the repository
 

@@ -41,7 +41,32 @@ That whole `.ci/run` took 52 minutes of wall time and 266 CPU minutes (user and 
 At about 40 CPU minutes a polarity the bench is nearly three times the 15 minutes aimed at, and CI is past both its 30 minutes and its 100 CPU minutes; on a 2-core machine it would need about 135 minutes, over CI's 120.
 This is listed in the pending list as `ci_time`.
 
+## Levers tried after the first cut
+
+Each was run on the rising ramp at tt with one ngspice thread, in scratch copies of the channel deck, while other runs shared the machine.
+Rates are CPU seconds per microsecond of simulated time after reset, compared between runs that shared the same minutes of the machine.
+
+| Lever | Rate or count | Events | Kept |
+|---|---|---|---|
+| RE ramping from 10 us, through reset, with VALID from conversion 2 (OTA of commit a4e7c64) | would save the two frames before conversion 4 | conversion 2 read 138.7 nA (rising) and -78.2 nA (falling), conversion 3 27.0 and -41.2 nA, against 39.8 and -39.8 nA at conversion 5 | no |
+| 32 kit buffers between the logic and the DAC's switch inputs removed | 4.24 to 4.36 against 5.30 s/us | not judged | no, see the design review's row 28 |
+| comparator held in its reset phase (an estimate of clocking it only before edges that read it) | 46 against 62 time points a clock period, 3.48 against 5.14 s/us | not a working circuit | not built |
+| raised-cosine bench clock, no breakpoints | 6.11 against 4.24 s/us | not judged | no |
+| `option abstol=1e-10` | 52,087 against 52,121 Newton iterations from 0 to 100 us | not judged | no |
+| XSPICE truncation tolerance 7 (OTA of commit e39627a) | 27.3 CPU minutes from 0 to 500 us | first turn-off after release one clock early against the tight run | no |
+| the same with `option chgtol=1e-13` | 24.3 CPU minutes from 0 to 500 us, 98,047 against 129,904 time points | the same turn-off one clock early, and a later turn-off moved as well | no |
+| the same with `option reltol=2e-3` | 7.9 CPU minutes from 0 to 320 us | the same turn-off one clock early | no |
+| the same with 0.5 ns clock edges | 10.2 CPU minutes from 0 to 320 us | the same turn-off one clock early | no |
+
+The tight run for the last four rows is the rising ramp at tt with reltol 1e-4 and the default XSPICE truncation tolerance, from 0 to 320 us, on the OTA of commit e39627a (43.3 CPU minutes).
+Its first turn-off after release falls at clock 1048, 210.6 us, where the integrator crosses the threshold by about 3 mV a clock.
+Every looser run carried about 0.75 mV more on C_f by then, so it turned off one clock earlier, and the conversions before conversion 4 then differ by a count.
+The rule is that a setting is kept only if every event is identical, so none of these was kept.
+
+With the RE ramp running through reset, WE was still 4.8 mV above its final level when reset ended, because it settles from about 1.2 V after power-up with the electrode's 14.5 us time constant, and the reviewed analysis of the first firing after release (the design review's row 25) shows that conversion 2 would carry the transit charge of that short firing in any case.
+VALID therefore stays from the fourth conversion, and the triangle starts when reset ends, as the plan has it.
+
 ## Levers not yet taken
 
-- VALID from the second conversion. With the reset clock gated, the conversions after reset are the whole cost, and conversions 2 and 3 would save 40 % if they read like 4 and 5. At tt they do not yet (92, 63, 54 and 52 reference clocks in the first four frames), because RE starts its ramp only when reset ends and the double layer's current rises through its 10 us time constant while the DAC already cancels 400 nA. RE ramping through reset, as it does in use, removes that transient. Moving VALID changes the architecture and needs its own review.
-- Fewer devices. The DAC and its bias hold half of the channel's transistors, and a unit device drawn as a stack of long gates multiplies them (see the note on matching by stacked units).
+- Clocking the comparator only before the clock edges that read it (clock 0, clock 250, and every edge while a reference is on) would leave it idle in about four of five periods. The estimate above puts the saving near a quarter of the channel bench's CPU time, and it also saves the comparator's switching power. It changes the comparator's clocking and the logic's outputs, so it needs its own review, a comparator bench with idle gaps, and a new tight run.
+- Fewer devices. The DAC and its bias hold half of the channel's transistors, and a unit device drawn as a stack of long gates multiplies them (see the note on DAC unit mismatch).
