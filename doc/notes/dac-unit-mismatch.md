@@ -20,3 +20,147 @@ The larger gate area also slowed start-up, and in a start-up bench of the bias a
 
 The array is therefore back on the first-cut units (5/20 NMOS, 1/20 PMOS), and the mismatch rows stand as unmet in the pending list, with 3-sigma bounds of 3.14 nA (sink units), 11.52 nA (source units), 1.09 % and 3.38 % (references) in 30 samples at tt (`.ci/run` at commit 900efbe, DAC extracted, bias and reference schematic).
 A matched array needs units that start up within reset and a channel bench that can afford them, for example a start-up boost of the gate lines during reset together with the earlier VALID that Simulation time describes under "Levers not yet taken".
+
+## Attempt 2: one narrow stack per unit, shared parts by copy count
+
+Each 80 nA unit is now a single series stack instead of two parallel devices: W=1 with four L=20 gates (L=80) for the NMOS, and W=2.5 with six L=20 gates (L=120, pfet_01v8_lvt) for the PMOS.
+Narrow stacks run in strong inversion (gm/ID 7.5 and 5.4 at ss_cold), which gives the least current error per unit of gate area and so per unit of gate charge on VBN and VBP.
+A character run of 60 single stacks at ss_cold, drain saturated, gave 0.37 % sigma for the NMOS unit and 0.31 % for the PMOS unit.
+
+The parts that appear once are written as one device per gate with a copy count (`mult` and `m` on the kit's device), which the models treat as the whole set for mismatch and the simulator loads as one device:
+
+| Part | Current | Built from |
+|---|---|---|
+| IBIAS diode | 1 uA | 12 units and one half unit |
+| NMOS to PMOS mirror | 400 nA | 5 units |
+| PMOS diode | 400 nA | 5 units |
+| Reference sink and source | 200 nA | 5 half units each |
+| OTA bias sink | 1 uA | 12 units and one half unit |
+| Comparator and dump bias sinks | 480 nA each | 6 units each |
+
+A half unit is the unit stack at twice its length.
+In these models a doubled stack carries 1.6 % (NMOS) and 0.8 to 1.0 % (PMOS) less than half a unit, so the half units are drawn 1.6 % and 0.9 % wider.
+The correction holds at tt only: the reference sink's mean error still moves from -0.41 % (ff_hot) to +0.41 % (ss_cold).
+The comparator and dump buffer sinks take 480 nA against the former 497 nA, because 6.25 units can't be built from whole units without adding devices.
+Two level shifts were raised, so that the strong-inversion units stay saturated: r_shift to 0.3 V (unit drains at 0.49 V) and r_shift_p to 0.15 V (PMOS unit VSD 0.47 to 0.52 V).
+
+These changes add 94 MOSFETs across bias, DAC and reference: 90 in the array, 10 in the references, and 6 fewer in the bias.
+The count expands every subcircuit instance and counts a device with a copy count once, as the simulator loads it.
+
+The mismatch bench, 30 samples, gives these bounds of mean plus or minus 3 sigma (run `build/work/a2_try4`, bias, DAC and reference schematic):
+
+| Row | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| Five sink units (nA) | -2.99 to 2.59 | -3.17 to 2.60 | -2.72 to 2.52 | +-2 |
+| Five source units (nA) | -3.64 to 3.07 | -4.04 to 3.20 | -3.19 to 2.89 | +-2 |
+| Reference sink (%) | -0.50 to 0.47 | -0.14 to 0.87 | -0.91 to -0.01 | +-1 |
+| Reference source (%) | -0.87 to 0.65 | -0.81 to 0.84 | -0.97 to 0.41 | +-1 |
+
+The same bench with the DAC extracted from the drawn array (run `build/work/a2_mismatch_ext`, bias and reference schematic) draws other samples and gives:
+
+| Row | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| Five sink units (nA) | -2.21 to 2.21 | -2.37 to 2.21 | -1.99 to 2.17 | +-2 |
+| Five source units (nA) | -2.84 to 2.67 | -3.16 to 2.78 | -2.49 to 2.52 | +-2 |
+| Reference sink (%) | -0.39 to 0.37 | -0.02 to 0.76 | -0.81 to -0.10 | +-1 |
+| Reference source (%) | -0.93 to 0.70 | -0.87 to 0.89 | -1.02 to 0.46 | +-1 |
+
+The two runs differ by a quarter in their 3-sigma bounds, which is what 30 samples can resolve.
+
+The references meet their rows at every corner on the schematic and miss by 0.02 % at ff_hot on the extracted DAC, and both five-unit rows miss in both runs.
+The five sink units improve only a little on the first cut, because the unit stack is not much better than two 5/20 devices once it is saturated (the drain at 0.2 V in an earlier character run had put it in triode and shown 0.31 %), and the IBIAS diode now holds 12.5 units instead of 25.
+The five source units fall from 11.5 nA to 4.0 nA.
+
+Start-up was checked with benches/startup.sp, which ramps the supply from 0 V in 5 us with IBIAS at 1 uA and times the last moment that each group of currents leaves a 0.1 % band around its value at 400 us.
+At ss_cold with the DAC extracted (run `build/work/a2_startup_ss`), the 15 sink units settle at 26.8 us and the reference sink at 27.4 us, but the 15 source units only at 186.8 us and the reference source at 190.2 us, against 70 us.
+VBP carries about 75 pF of gate (15 units of 300 um2, the reference and the PMOS diode), so the 400 nA mirror slews it by only 5 mV/us, and the PMOS diode's 2.2 uS then gives a 34 us time constant.
+A kick during reset would shorten the slew but not that time constant, so the source side needs smaller PMOS gates or a larger diode current, not a boost alone.
+
+The drawn array places one folded stack per unit, in code order from the centre outwards (unit 1 in the middle, then 2 and 3 on either side), with dummy stacks at both ends of each row.
+It measures 162.0 by 149.5 um (24220 um2, against 18700 um2 before) with 2970 fF of wiring capacitance, 516 fF of it on VBN and 474 fF on VBP.
+`signoff run signoff/dac.toml` is DRC clean in Magic and KLayout and matches in netgen LVS.
+
+The DAC's charge row holds at 3.1 to 5.7 fC against 20 fC (`signoff run signoff/dac.toml`, extracted), and the dnl bench gives at most 0.014 LSB in 30 samples at each of tt, ss_cold and ff_hot (run `build/work/a2_dnl`, DAC extracted, bias schematic).
+The fault of that configuration rebuilds the layout with `make layout`, so GDS_PYTHON must name a Python with gdstk in the environment of the run.
+
+Attempt 2 is therefore not adopted as it stands.
+For an attempt 3 we would move the PMOS units to pfet_01v8, whose threshold constant is 5.9 mV um against 10.9 for the lvt device, so that a W=2 stack of four L=20 gates (0.27 % at ss_cold, 160 um2) replaces the six-gate lvt stack with half its gate area and two fewer gates a unit.
+Its VSG of 1.36 V at ss_cold leaves VBP near 0.35 V, so the PMOS diode's level shift must turn round (cascode gate above the unit gate) and the NMOS mirror must run without its cascode.
+
+## Attempt 3: standard-threshold PMOS units, longer NMOS units
+
+The NMOS unit is now W=1 with six L=20 gates (L=120), and the PMOS unit is pfet_01v8, W=2 with four L=20 gates (L=80, 160 um2 against 300 um2 before).
+A character run of 120 single stacks at ss_cold, drain saturated, gave about 0.27 % sigma for the NMOS unit and 0.34 % for the PMOS unit, and 60-stack runs of the same sizes scatter by about a fifth around those figures.
+The PMOS threshold constant is half the lvt one, but the standard device's 1.36 V of VSG at ss_cold costs most of that back in gm/ID, so the PMOS unit matches no better than the lvt stack of attempt 2.
+In the strong inversion that these stacks run in, the current error falls with the gate length and hardly with the width, so at a fixed count of gate lines the mismatch is set.
+
+VBP now sits at only 0.35 V at ss_cold, too low for a cascoded NMOS mirror, so the PMOS diode is arranged differently:
+
+| Part | Current | Built from |
+|---|---|---|
+| PMOS diode | 800 nA | 10 units, lvt cascode W=80 L=4 with its gate on its drain (VBPC) |
+| NMOS mirror into VBPC | 400 nA | 5 units, cascoded |
+| Level-shift sink on VBP | 400 nA | 5 units, uncascoded, through r_shift_p (665 kOhm) from VBPC |
+| Start-up device | off in operation | pfet_01v8 W=1 L=1, source on VBP, gate on VBPC, drain on VSS |
+| Reference source | 200 nA | 2 units and one half unit (1.9 % wider) |
+| Reference sink | 200 nA | 5 half units (1.1 % wider) |
+| OTA, comparator and dump bias sinks | 0.98 uA, 488 nA, 488 nA at tt | W=0.5 stacks of three L=20 gates, 12, 6 and 6 copies |
+
+The array cascodes share VBPC, so every PMOS unit drain sits at VBPC plus the cascode's VSG and the level shift sets the unit VSD (0.41 V at ss_cold, 0.51 V at tt, 0.62 V at ff_hot).
+While the PMOS units are off, the mirror holds VBPC near VSS and the start-up device pulls VBP down.
+Once the units conduct, VBPC rises above VBP and the device is held off, so nothing switches in operation and no reset is needed.
+The uncascoded level-shift sink runs at VDS = VBP, which at ss_cold is on the knee of the stack, and it costs the source side about -0.5 nA of mean error there.
+The bias sinks for the other blocks no longer copy the unit exactly. In a character deck of single stacks they carry 3.5 % less than a unit at ss_cold and 7.5 % more at ff_hot (the OTA sink 0.93 to 1.03 uA), and they keep 2300 um2 of gate off VBN.
+
+These changes add 100 MOSFETs over the first cut (576 against 476), 90 in the array, 14 in the references and 4 fewer in the bias.
+The count expands every subcircuit instance and counts each instance line once, a device with a copy count included.
+
+The mismatch bench, 30 samples, with the DAC extracted from the drawn array (run `build/work/a3_mm_ext`, bias and reference schematic), gives these bounds of mean plus or minus 3 sigma:
+
+| Row | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| Five sink units (nA) | -1.72 to 1.85 | -1.85 to 1.86 | -1.55 to 1.80 | +-2 |
+| Five source units (nA) | -2.65 to 2.08 | -3.35 to 1.56 | -2.15 to 2.30 | +-2 |
+| Reference sink (%) | -0.48 to 0.34 | -0.23 to 0.62 | -0.77 to -0.01 | +-1 |
+| Reference source (%) | -0.76 to 0.70 | -0.95 to 0.56 | -0.60 to 0.77 | +-1 |
+
+The schematic run `build/work/a3_mm_schem` (bias, DAC and reference schematic, the reference source's half unit then 1.4 % wider) gave -1.66 to 1.55 nA for the sink units, -3.03 to 2.04 nA for the source units, -0.75 to 0.58 % for the reference sink and -1.07 to 0.75 % for the reference source, each the widest over the three corners.
+
+The five sink units and both references meet their rows at every corner on the extracted DAC, the reference source with only 0.05 % to spare at ss_cold.
+The five source units miss at every corner.
+Estimated from the character runs, their error adds four independent parts: the five units (about 0.6 nA sigma), the PMOS diode and the NMOS mirror (about 0.35 nA each) and the IBIAS diode (about 0.3 nA), plus the level-shift sink's mean at ss_cold.
+By the same estimate, 2 nA at 3 sigma needs about six gates in the PMOS unit and eight in the NMOS unit, with a mirror and PMOS diode of 15 to 20 units. That is about 60 more MOSFETs in the array alone than the limit of 100 allows, and about 1.2 uA more supply current.
+
+Start-up at ss_cold with the DAC extracted (benches/startup.sp, run `build/work/a3_startup_ss`):
+
+| Group | Settled within 0.1 % | Limit |
+|---|---|---|
+| 15 sink units | 38.5 us | 70 us |
+| 15 source units | 39.8 us | 70 us |
+| Reference sink | 39.8 us | 70 us |
+| Reference source | 136.5 us | 70 us |
+
+VBP now carries about 4600 um2 of gate against 9000 um2 in attempt 2, and the 800 nA diode settles it by 40 us.
+The reference source overshoots by 0.8 % near 50 us and creeps back with a time constant near 55 us, still 0.46 % high at 70 us, although VBP and VBPC have settled by then.
+The schematic run `build/work/a3_start2` (half unit 1.4 % wider) had settled the reference source at 60.8 us, and the cause of the slow tail in the extracted run was not found.
+With five half units, as in attempt 2, the reference source had not settled within the 400 us of the schematic run `build/work/a3_start1`, which is why it moved to whole units.
+
+Headroom was checked at ss_cold with the mismatch bench's operating point, WE and DUMP moved together to VCM - 0.1 V and VCM + 0.1 V (schematic DAC, deck copies in `build/work/a3/headroom`).
+At VCM - 0.1 V the sink units keep VDS 0.55 V and their cascodes 0.20 V, and the source units VSD 0.42 V and their cascodes 0.54 V, and every figure stays as at VCM.
+At VCM + 0.1 V (0.955 V) the sink side holds, but the source units lose 13.5 nA of 400 nA and the reference source half its current, because the NMOS steering switch, with VDD on its gate, no longer passes 80 nA there.
+The attempt 2 cells fail in the same way at that point (-23.9 nA and -51 %), so this comes from the first-cut steering cell and not from the new units.
+
+The drawn array keeps its plan with the new stacks: three folded levels for each sink unit and two for each source unit, standard-threshold PMOS units without lvtn and lvt cascodes.
+It measures 162.0 by 149.5 um (24219 um2, as in attempt 2) with 2751 fF of wiring capacitance.
+`signoff run signoff/dac.toml` passes (DRC in Magic and KLayout, netgen LVS, extraction, the dummy-gate fault) with the DAC's charge row at 3.87 fC (tt), 3.09 fC (ss_cold) and 5.70 fC (ff_hot) against 20 fC.
+In the channel's charge bench the row holds at 3.99 fC (tt), 2.97 fC (ss_cold) and 5.78 fC (ff_hot) against 20 fC (runs `build/work/a3_charge_tt`, `build/work/a3_charge_ss_cold` and `build/work/a3_charge_ff_hot`, DAC extracted).
+The dnl bench gives at most 0.012 LSB against 0.5 LSB in 30 samples at each of tt, ss_cold and ff_hot (run `build/work/a3_dnl`, DAC extracted, bias schematic).
+
+Attempt 3 therefore meets the five sink units, both references, charge, dnl, the MOSFET count and a clean drawn array, and misses three things.
+The five source units miss at every corner (at worst -3.35 nA at ss_cold), the reference source starts in 136.5 us against 70 us, and the source side loses its current with WE at VCM + 0.1 V at ss_cold, as every earlier version did.
+
+## Where the array stands
+
+The channel keeps the first-cut units, because neither attempt 2 nor attempt 3 meets every row and both add about 100 MOSFETs to a channel bench that already takes three times its time budget.
+Attempt 3 is the one to build on: it meets the five sink units and both references at every corner on the extracted DAC, and what is left is the five source units (about 1.4 nA over at ss_cold), the reference source's start-up, and the steering cell's headroom at WE = VCM + 0.1 V.
+All four mismatch rows stay in the pending list after these three recorded attempts, with their best figures, and the steering cell's headroom is listed there as well.
