@@ -53,6 +53,7 @@ Rates are CPU seconds per microsecond of simulated time after reset, compared be
 | comparator held in its reset phase (an estimate of clocking it only before edges that read it) | 46 against 62 time points a clock period, 3.48 against 5.14 s/us | not a working circuit | not built |
 | raised-cosine bench clock, no breakpoints | 6.11 against 4.24 s/us | not judged | no |
 | `option abstol=1e-10` | 52,087 against 52,121 Newton iterations from 0 to 100 us | not judged | no |
+| the bench's own settings, XSPICE truncation tolerance 3 (OTA of commit e39627a) | 16.8 CPU minutes from 0 to 320 us | first turn-off after release one clock early against the tight run | kept, as the bench's setting, with this listed |
 | XSPICE truncation tolerance 7 (OTA of commit e39627a) | 27.3 CPU minutes from 0 to 500 us | first turn-off after release one clock early against the tight run | no |
 | the same with `option chgtol=1e-13` | 24.3 CPU minutes from 0 to 500 us, 98,047 against 129,904 time points | the same turn-off one clock early, and a later turn-off moved as well | no |
 | the same with `option reltol=2e-3` | 7.9 CPU minutes from 0 to 320 us | the same turn-off one clock early | no |
@@ -61,7 +62,9 @@ Rates are CPU seconds per microsecond of simulated time after reset, compared be
 The tight run for the last four rows is the rising ramp at tt with reltol 1e-4 and the default XSPICE truncation tolerance, from 0 to 320 us, on the OTA of commit e39627a (43.3 CPU minutes).
 Its first turn-off after release falls at clock 1048, 210.6 us, where the integrator crosses the threshold by about 3 mV a clock.
 Every looser run carried about 0.75 mV more on C_f by then, so it turned off one clock earlier, and the conversions before conversion 4 then differ by a count.
-The rule is that a setting is kept only if every event is identical, so none of these was kept.
+The rule is that a setting is kept only if every event is identical, so none of the new settings was kept.
+The bench's own settings, which matched a tight run on the OTA before its resize, move the same turn-off on the resized OTA, so that match no longer holds either.
+The tight run stopped at 320 us, so conversions 4 and 5 were not compared, and this stands in the pending list as `channel_numerics`.
 
 With the RE ramp running through reset, WE was still 4.8 mV above its final level when reset ended, because it settles from about 1.2 V after power-up with the electrode's 14.5 us time constant, and the reviewed analysis of the first firing after release (the design review's row 25) shows that conversion 2 would carry the transit charge of that short firing in any case.
 VALID therefore stays from the fourth conversion, and the triangle starts when reset ends, as the plan has it.
