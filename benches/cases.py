@@ -139,9 +139,12 @@ def run():
 
     # tables and figures
     lines = []
+    unbalanced = []
     for case, (text, minutes) in zip(CASES, runs):
         figures = parse_figures(text, figure_names(case))
         conversions = read_conversions(case, figures, vdd)
+        if any(conversion.applied_fc is None for conversion in conversions):
+            unbalanced.append(case.name)
         case_lines, case_figures = report(case, conversions, figures)
         lines += case_lines + [f"run time {minutes:.1f} min", ""]
         for name, value in case_figures.items():
@@ -149,6 +152,11 @@ def run():
     print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.1f}")
     (folder / RESULTS).write_text("\n".join(lines))
     print("\n".join(lines))
+
+    # The tables stand, but a case without its charge balance is not a complete run.
+    if unbalanced:
+        print("cases bench failed: no charge balance for " + ", ".join(unbalanced), file=sys.stderr)
+        return 1
     return 0
 
 

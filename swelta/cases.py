@@ -65,7 +65,7 @@ class Conversion:
     overrange: bool
     start: float
     end: float
-    applied_fc: float
+    applied_fc: float | None
 
     @property
     def signed_ref(self):
@@ -190,8 +190,8 @@ def report(case, conversions, figures):
         printed[f"{case.name}_excursion_v"] = excursion
 
     if any(conversion.applied_fc is None for conversion in conversions):
-        lines.append("sum of conversions against the applied charge: not measured, because the DAC's switch "
-                     "currents could not be read (an extracted DAC has no named switch devices)")
+        lines.append("sum of conversions against the applied charge: not measured, because the deck gave no "
+                     "DAC switch charge (an extracted DAC has no named switch devices)")
         return lines, printed
     reading, applied = charge_balance(conversions)
     verdict = "exact" if abs(reading - applied) <= SUM_ALLOWANCE_COUNTS else "not exact"

@@ -74,9 +74,9 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OP
 | Command | What it does | Time (8 cores) |
 |---|---|---|
 | `make layout` | draws the DAC into `build/gds/dac.gds` with `layout/dac.py` | a few seconds |
-| `make channel` | the channel bench at tt, both ramp polarities, printing the converted residual | about 45 minutes, 80 CPU minutes |
+| `make channel` | the channel bench at tt, both ramp polarities, printing the converted residual | 71 CPU minutes in two parallel runs (tt, `.ci/run` at 2678599) |
 | `make bench BENCH=comparator CORNER=ff_hot` | one bench at one corner | seconds (comparator, ota_loop, dump_loop, noise) to 10 minutes (charge) |
-| `make test` | unit tests, then `signoff run` of `signoff/swelta.toml` and `signoff/dac.toml`, whole | 52 minutes, 266 CPU minutes (the channel bench 234 of them) |
+| `make test` | unit tests, then `signoff run` of `signoff/swelta.toml`, `signoff/dac.toml` and `signoff/ota_crossings.toml`, whole | 42.5 minutes, 226 CPU minutes (the channel bench 199 of them), `.ci/run` at 2678599 |
 | `make layout-png` | the picture of the drawn DAC in `doc/dac_layout.png` | seconds |
 
 Other targets: `make gmid` regenerates the gm/ID tables in `tables/gmid` from ngspice, `make crossings` runs the crossing benches (most of their time goes to the charge bench), and `make cases` runs the three extra channel cases (5 nA input, DAC code step, residual step) at tt (doc/channel_cases.md).

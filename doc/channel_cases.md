@@ -46,5 +46,5 @@ In the residual step the integrator output moved at most 0.408 V below and 0.005
 
 The sum of the conversions against the charge that actually entered WE was not measured in this run.
 The bench reads the DAC's share from the current of each unit's WE switch, and the extracted DAC is flat, with no named switch devices, so that part of each deck failed and the bench stopped before writing its table.
-The table above was read from the three simulation logs with the bench's own analysis (swelta/cases.py), which now reports the charge balance as not measured in that case.
+The table above was read from the three simulation logs with the bench's own analysis (swelta/cases.py), which now reports the charge balance as not measured in that case and ends the bench with a failure.
 This stays in the pending list under `channel_cases`.

@@ -27,6 +27,9 @@ With the clock gated, the 78 us before the clock returns hold 3,603 time points 
 
 | Run | Corner | Circuit | CPU minutes (both polarities) | Machine |
 |---|---|---|---|---|
+| `.ci/run` on a clean clone, commit 2678599 (OTA of e39627a) | tt | extracted DAC, other blocks schematic | 70.8 | 8 cores, the whole CI at once |
+| the same | ss_cold | the same | 61.6 | the same |
+| the same | ff_hot | the same | 67.0 | the same |
 | `.ci/run` on a clean clone, commit 900efbe | tt | extracted DAC, other blocks schematic | 82.3 | 8 cores, the whole CI at once |
 | the same | ss_cold | the same | 73.6 | the same |
 | the same | ff_hot | the same | 78.4 | the same |
@@ -37,9 +40,12 @@ With the clock gated, the 78 us before the clock returns hold 3,603 time points 
 The extracted DAC costs no more than its schematic did: after reset both ran at about 10 us of simulated time a CPU minute at tt.
 CPU time on a loaded machine runs high, because the cores are shared with hyper-threads, so these figures are upper bounds for an idle machine.
 
-That whole `.ci/run` took 52 minutes of wall time and 266 CPU minutes (user and system), of which the channel bench took 234, while the crossing runs of doc/crossings.md shared the machine for its first 15 minutes.
-At about 40 CPU minutes a polarity the bench is nearly three times the 15 minutes aimed at, and CI is past both its 30 minutes and its 100 CPU minutes; on a 2-core machine it would need about 135 minutes, over CI's 120.
-This is listed in the pending list as `ci_time`.
+The `.ci/run` at 2678599 took 42.5 minutes of wall time and 226 CPU minutes (user and system), of which the channel bench took 199, with no other runs on the machine.
+At 31 to 35 CPU minutes a polarity the bench is still about twice the 15 aimed at, CI is past its 30 minutes and 100 CPU minutes, and a 2-core machine would need about 115 minutes, too close to CI's 120.
+
+The earlier `.ci/run` at 900efbe took 52 minutes of wall time and 266 CPU minutes (user and system), of which the channel bench took 234, while the crossing runs of doc/crossings.md shared the machine for its first 15 minutes.
+At about 40 CPU minutes a polarity that bench was nearly three times the 15 minutes aimed at, and on a 2-core machine it would have needed about 135 minutes.
+The bench's time stands in the pending list as `ci_time`.
 
 ## Levers tried after the first cut
 
