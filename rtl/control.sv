@@ -22,7 +22,8 @@ module control (
     output logic [9:0]  count_tot,
     output logic        negative,
     output logic        valid,
-    output logic        overrange
+    output logic        overrange,
+    output logic        cmp_clk
 );
 
   localparam int FRAME = 500;
@@ -103,6 +104,21 @@ module control (
       valid <= 1'b0;
     end
   end
+
+  // Comparator clock gate
+  // COMP is read only at clock 0, at clock 250 and while a reference is on, so we clock
+  // the comparator only in the period before such an edge. The enable looks one edge
+  // ahead and is latched while CLK is low, as in a kit clock-gate cell.
+  logic cmp_enable, cmp_enable_latched;
+
+  always_comb
+    cmp_enable = phase == FRAME - 1 || phase == SECOND_FIRING - 1 || frame_start
+                 || phase == SECOND_FIRING || ref_sink || ref_source;
+
+  always_latch
+    if (!clk) cmp_enable_latched = cmp_enable;
+
+  assign cmp_clk = clk & cmp_enable_latched;
 
   // DAC code register
   // The code has no asynchronous reset because a load during reset must win.

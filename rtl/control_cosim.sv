@@ -4,10 +4,10 @@
 // ngspice's Icarus shim keeps one 32-bit word per port, so a wider port loses
 // its upper bits and hangs the run when bits 23 to 31 change. We therefore split
 // the outputs into two ports. Listed in this order, {result, steering} is
-// the 55-bit output vector, and the instance line names its nodes MSB first.
+// the 56-bit output vector, and the instance line names its nodes MSB first.
 module control_cosim (
     input  logic [9:0]  din,
-    output logic [22:0] result,
+    output logic [23:0] result,
     output logic [31:0] steering
 );
 
@@ -27,7 +27,8 @@ module control_cosim (
       .count_tot (result[19:10]),
       .negative  (result[20]),
       .valid     (result[21]),
-      .overrange (result[22])
+      .overrange (result[22]),
+      .cmp_clk   (result[23])
   );
 
 endmodule

@@ -23,6 +23,7 @@ module control_tb;
   logic        ref_sink, ref_source;
   logic [9:0]  count_ref, count_tot;
   logic        negative, valid, overrange;
+  logic        cmp_clk;
 
   control dut (.*);
 
@@ -84,11 +85,14 @@ module control_tb;
   endtask
 
   // Comparator latch
-  // The latch decides on the falling edge and holds, so the logic sees at each
-  // rising edge the decision made half a clock before.
-  always @(negedge clk) begin
+  // The latch decides on the falling edge of its gated clock and holds, so the logic
+  // sees at each rising edge the decision made half a clock before, if there was one.
+  bit comp_fresh = 1'b0;
+
+  always @(negedge cmp_clk) begin
     advance();
     comp = charge > 0.0;
+    comp_fresh = 1'b1;
   end
 
   // Sequencing model
@@ -129,6 +133,8 @@ module control_tb;
       bit sink_held, source_held, turn_off, fire, over, close;
 
       edge_charge.push_back(input_charge);
+      check(comp_fresh || !(model_phase == 0 || model_phase == SECOND_FIRING || ref_sink || ref_source),
+            $sformatf("COMP read at phase %0d with no decision since the last edge", model_phase));
       sink_held = ref_sink && comp;
       source_held = ref_source && !comp;
       turn_off = (ref_sink && !comp) || (ref_source && comp);
@@ -154,6 +160,7 @@ module control_tb;
       end
       model_phase = model_phase == FRAME - 1 ? 0 : model_phase + 1;
       edges++;
+      comp_fresh = 1'b0;
 
       #1;
       check(ref_sink === expect_sink && ref_source === expect_source,
@@ -185,7 +192,7 @@ module control_tb;
   always @(negedge clk) begin
     if (scanning)
       unknown_outputs += $countbits({sink_en, source_en, ref_sink, ref_source, count_ref,
-                                     count_tot, negative, valid, overrange}, 1'bx, 1'bz);
+                                     count_tot, negative, valid, overrange, cmp_clk}, 1'bx, 1'bz);
   end
 
   // Stimulus helpers

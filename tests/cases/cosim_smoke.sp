@@ -32,7 +32,7 @@ aadc [test_mode dac_load dac_sign code3 code2 code1 code0 comp rst_n clk]
 .model adcb adc_bridge in_low=0.9 in_high=0.9 rise_delay=1e-10 fall_delay=1e-10
 
 adut [d_test d_load d_sign d_code3 d_code2 d_code1 d_code0 d_comp d_rst_n d_clk]
-+ [d_over d_valid d_neg
++ [d_cmp_clk d_over d_valid d_neg
 + d_t9 d_t8 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0
 + d_r9 d_r8 d_r7 d_r6 d_r5 d_r4 d_r3 d_r2 d_r1 d_r0
 + d_ref_source d_ref_sink
