@@ -30,11 +30,29 @@ def environment(name):
     return value
 
 
+# clock edges: a burst for the DAC load in reset, then the clock from 78 us
+PERIOD = 200e-9
+BURST_START = 1e-6
+BURST_PERIODS = 50
+RUN_START = 78e-6
+CLOCK_STOP = 600e-6
+
+
+def write_clock(folder):
+    starts = [BURST_START + k * PERIOD for k in range(BURST_PERIODS)]
+    starts += [RUN_START + k * PERIOD for k in range(round((CLOCK_STOP - RUN_START) / PERIOD))]
+    lines = ["0 0s"]
+    for start in starts:
+        lines += [f"{start:.9e} 1s", f"{start + PERIOD / 2:.9e} 0s"]
+    (folder / "clock.txt").write_text("\n".join(lines) + "\n")
+
+
 def write_deck(folder, name, parameters, header, netlist, logic):
     kit_cells = Path(environment("PDK_ROOT")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     template = (ROOT / "benches" / "channel.sp").read_text()
     title, body = template.split("\n", 1)
     deck = folder / f"channel_{name}.sp"
+    write_clock(folder)
     circuit, control = body.split("\n.control", 1)
     # the run's parameters come last, so they win over the template's defaults
     deck.write_text("\n".join([
@@ -74,6 +92,10 @@ def simulate(deck, seconds):
     text = log.read_text()
     if result.returncode != 0:
         raise MeasurementError(f"ngspice exited {result.returncode} on {deck.name}; see {log}")
+    # The logic runs ahead of the analog solver across a rejected time step, and d_cosim drops
+    # an input change that falls into that gap, with this warning.
+    if "simulated event is in the past" in text:
+        raise MeasurementError(f"d_cosim dropped an input change in {deck.name}; see {log}")
     return text
 
 

@@ -22,14 +22,12 @@ vground vss 0 0
 ibias bench ibias 1u
 rbias bench ibias 10G
 
-* clock, 5 MHz with 2 ns edges through 50 Ohm and a kit buffer
+* clock, 5 MHz, digital
 * The clock is gated during reset, as a host may do: a burst of 50 periods captures the DAC load,
-* and the clock runs again 2 us before reset ends, on the same grid of edges.
-.param t_clock = 78u
-vclock_load clock_source clock_run pulse(0 {vdd} 1u 2n 2n 98n 200n 50)
-vclock_run clock_run 0 pulse(0 {vdd} {t_clock} 2n 2n 98n 200n)
-rclock clock_source clock_drive 50
-xclock clock_drive vss vss bench bench clk sky130_fd_sc_hd__buf_2
+* and the clock runs again 2 us before reset ends, on the same grid of edges. benches/channel.py
+* writes the edges.
+aclock [clk] clock_edges
+.model clock_edges d_source(input_file="clock.txt")
 
 * host inputs through kit buffers
 * The integrator follows VCM with 1 nF on its input through reset and settles with about

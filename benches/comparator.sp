@@ -13,12 +13,19 @@ xbias ibias vbn vbnc vbp vbpc ib_ota ib_cmp ib_dump vdd vss bias
 xm_ota ib_ota ib_ota vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm_dump ib_dump ib_dump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* clock, as the channel bench and channel top drive it
-vclock clock_source 0 pulse(0 {vdd} 1u 2n 2n 98n 200n)
-rclock clock_source clock_drive 50
-xclock clock_drive vss vss bench bench clk sky130_fd_sc_hd__buf_2
-xbclk clk vss vss vdd vdd clk_core sky130_fd_sc_hd__clkbuf_2
+* clock, as the logic gates it for the comparator in the channel
+* The gate passes two periods in every five, and none from 26.5 us to 36.9 us, so decisions
+* follow idle gaps of three and of 52 periods, the last one on the slow ramp back to the threshold.
+vclock clock 0 pulse(0 {vdd} 1u 1n 1n 99n 200n)
+venable enable 0 pulse(0 {vdd} 2.95u 1n 1n 399n 1u)
+vwindow window 0 pwl(0 {vdd} 26.5u {vdd} 26.501u 0 36.9u 0 36.901u {vdd})
+aclock_in [clock enable window] [d_clock d_enable d_window] sample_in
+agate [d_clock d_enable d_window] d_cmp_clk clock_gate
+aclock_out [d_cmp_clk] [l_cmp_clk] clock_out
+xbclk l_cmp_clk vss vss vdd vdd clk_core sky130_fd_sc_hd__clkbuf_2
 cw_clk_core clk_core vss 30f
+.model clock_gate d_and(rise_delay=1e-9 fall_delay=1e-9)
+.model clock_out dac_bridge out_low=0 out_high={vdd} t_rise=0.5e-9 t_fall=0.5e-9
 
 * VCM stand-in: mid-supply of the bench rail behind 10 kOhm and the filter's 30 pF
 emid mid 0 bench 0 0.5
@@ -41,9 +48,9 @@ cw_vout vout vss 60f
 xcmp vcm vout clk_core comp ib_cmp vdd vss comparator
 cw_comp comp vss 10f
 
-* the logic's sampling of COMP, through the same bridges as the channel
-abridge [comp clk_core] [d_comp d_clk] sample_in
-asample d_comp d_clk null null sampled null sample_flop
+* the logic's sampling of COMP on the ungated clock, through the same bridge as the channel
+abridge [comp] [d_comp] sample_in
+asample d_comp d_clock null null sampled null sample_flop
 .model sample_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-10 fall_delay=1e-10
 .model sample_flop d_dff
 
@@ -52,8 +59,8 @@ set num_threads=1
 * channel deck settings
 option klu
 set xtrtol=3
-save v(clk_core) v(comp) v(vout) v(vcm)
+save v(clk_core) v(comp) v(vout) v(vcm) v(clock)
 tran 50n 40.2u 0 100n
-wrdata comparator_waveform.txt v(clk_core) v(comp) v(vout) v(vcm)
+wrdata comparator_waveform.txt v(clk_core) v(comp) v(vout) v(vcm) v(clock)
 .endc
 .end

@@ -29,20 +29,22 @@ xcf4 we vout sky130_fd_pr__cap_mim_m3_1 w=35.25 l=35.25
 xmrn vout rst we vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmrp vout rst_core we vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* clock and reset buffers
-xbclk clk vss vss vdd vdd clk_core sky130_fd_sc_hd__clkbuf_2
+* comparator clock and reset buffers
+* The logic's clock gate drives the comparator through a kit clock buffer.
+xbclk l_cmp_clk vss vss vdd vdd clk_core sky130_fd_sc_hd__clkbuf_2
 xbrst rst_n vss vss vdd vdd rst_core sky130_fd_sc_hd__buf_1
 xirst rst_core vss vss vdd vdd rst sky130_fd_sc_hd__inv_1
 
 * control logic
-aclk_in [test_mode dac_load dac_sign dac_code3 dac_code2 dac_code1 dac_code0 comp rst_core clk_core]
-+ [d_test_mode d_dac_load d_dac_sign d_dac_code3 d_dac_code2 d_dac_code1 d_dac_code0 d_comp d_rst_n d_clk] swelta_logic_in
-alogic [d_test_mode d_dac_load d_dac_sign d_dac_code3 d_dac_code2 d_dac_code1 d_dac_code0 d_comp d_rst_n d_clk]
-+ [q_overrange q_valid q_negative q_count_tot9 q_count_tot8 q_count_tot7 q_count_tot6 q_count_tot5 q_count_tot4 q_count_tot3 q_count_tot2 q_count_tot1 q_count_tot0 q_count_ref9 q_count_ref8 q_count_ref7 q_count_ref6 q_count_ref5 q_count_ref4 q_count_ref3 q_count_ref2 q_count_ref1 q_count_ref0
+* CLK is a digital pin, because it feeds only the logic and its clock tree.
+aclk_in [test_mode dac_load dac_sign dac_code3 dac_code2 dac_code1 dac_code0 comp rst_core]
++ [d_test_mode d_dac_load d_dac_sign d_dac_code3 d_dac_code2 d_dac_code1 d_dac_code0 d_comp d_rst_n] swelta_logic_in
+alogic [d_test_mode d_dac_load d_dac_sign d_dac_code3 d_dac_code2 d_dac_code1 d_dac_code0 d_comp d_rst_n clk]
++ [q_cmp_clk q_overrange q_valid q_negative q_count_tot9 q_count_tot8 q_count_tot7 q_count_tot6 q_count_tot5 q_count_tot4 q_count_tot3 q_count_tot2 q_count_tot1 q_count_tot0 q_count_ref9 q_count_ref8 q_count_ref7 q_count_ref6 q_count_ref5 q_count_ref4 q_count_ref3 q_count_ref2 q_count_ref1 q_count_ref0
 + q_ref_source q_ref_sink q_source15 q_source14 q_source13 q_source12 q_source11 q_source10 q_source9 q_source8 q_source7 q_source6 q_source5 q_source4 q_source3 q_source2 q_source1 q_sink15 q_sink14 q_sink13 q_sink12 q_sink11 q_sink10 q_sink9 q_sink8 q_sink7 q_sink6 q_sink5 q_sink4 q_sink3 q_sink2 q_sink1] swelta_control
-alogic_out [q_overrange q_valid q_negative q_count_tot9 q_count_tot8 q_count_tot7 q_count_tot6 q_count_tot5 q_count_tot4 q_count_tot3 q_count_tot2 q_count_tot1 q_count_tot0 q_count_ref9 q_count_ref8 q_count_ref7 q_count_ref6 q_count_ref5 q_count_ref4 q_count_ref3 q_count_ref2 q_count_ref1 q_count_ref0
+alogic_out [q_cmp_clk q_overrange q_valid q_negative q_count_tot9 q_count_tot8 q_count_tot7 q_count_tot6 q_count_tot5 q_count_tot4 q_count_tot3 q_count_tot2 q_count_tot1 q_count_tot0 q_count_ref9 q_count_ref8 q_count_ref7 q_count_ref6 q_count_ref5 q_count_ref4 q_count_ref3 q_count_ref2 q_count_ref1 q_count_ref0
 + q_ref_source q_ref_sink q_source15 q_source14 q_source13 q_source12 q_source11 q_source10 q_source9 q_source8 q_source7 q_source6 q_source5 q_source4 q_source3 q_source2 q_source1 q_sink15 q_sink14 q_sink13 q_sink12 q_sink11 q_sink10 q_sink9 q_sink8 q_sink7 q_sink6 q_sink5 q_sink4 q_sink3 q_sink2 q_sink1]
-+ [overrange valid negative count_tot9 count_tot8 count_tot7 count_tot6 count_tot5 count_tot4 count_tot3 count_tot2 count_tot1 count_tot0 count_ref9 count_ref8 count_ref7 count_ref6 count_ref5 count_ref4 count_ref3 count_ref2 count_ref1 count_ref0
++ [l_cmp_clk overrange valid negative count_tot9 count_tot8 count_tot7 count_tot6 count_tot5 count_tot4 count_tot3 count_tot2 count_tot1 count_tot0 count_ref9 count_ref8 count_ref7 count_ref6 count_ref5 count_ref4 count_ref3 count_ref2 count_ref1 count_ref0
 + l_ref_source l_ref_sink l_source15 l_source14 l_source13 l_source12 l_source11 l_source10 l_source9 l_source8 l_source7 l_source6 l_source5 l_source4 l_source3 l_source2 l_source1 l_sink15 l_sink14 l_sink13 l_sink12 l_sink11 l_sink10 l_sink9 l_sink8 l_sink7 l_sink6 l_sink5 l_sink4 l_sink3 l_sink2 l_sink1] swelta_logic_out
 .model swelta_logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-10 fall_delay=1e-10
 * The result pins come straight from the bridge, since nothing analog follows them.

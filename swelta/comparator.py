@@ -46,8 +46,8 @@ def read_wrdata(path, vectors):
 
 
 def read_waveform(path):
-    """Columns time, clk_core, comp, vout and vcm of the comparator bench."""
-    return read_wrdata(path, 4)
+    """Columns time, clk_core, comp, vout, vcm and the ungated clock of the comparator bench."""
+    return read_wrdata(path, 5)
 
 
 def crossings(time, values, level, direction=0):
@@ -76,14 +76,15 @@ def value_at(time, values, instant):
     return values[low] + share * (values[high] - values[low])
 
 
-def judge(time, clock, comp, vout, vcm, vdd):
+def judge(time, clock, comp, vout, vcm, vdd, sample_clock=None):
     """Wrong decisions, judged decisions, worst decision delay and narrowest sampling margin (s).
 
-    The latch decides at each falling clock edge and the logic samples COMP at the next rising
-    edge. COMP is high when the integrator output lies below VCM.
+    The latch decides at each falling edge of its gated clock and the logic samples COMP at the
+    next rising edge of the ungated clock. COMP is high when the integrator output lies below VCM.
     """
     half = vdd / 2
-    rising = [edge for edge in crossings(time, clock, half, +1) if edge > START]
+    sample_clock = clock if sample_clock is None else sample_clock
+    rising = [edge for edge in crossings(time, sample_clock, half, +1) if edge > START]
     falling = [edge for edge in crossings(time, clock, half, -1) if edge > START]
     transitions = [edge for edge in crossings(time, comp, half) if edge > START]
     if len(falling) < 2 or not rising:
@@ -116,7 +117,8 @@ def measure(path):
     vdd = os.environ.get("SIGNOFF_VDD")
     if vdd is None:
         raise BadWaveform("SIGNOFF_VDD is not set")
-    wrong, judged, delay, margin = judge(*read_waveform(path), float(vdd))
+    time, clock, comp, vout, vcm, sample_clock = read_waveform(path)
+    wrong, judged, delay, margin = judge(time, clock, comp, vout, vcm, float(vdd), sample_clock)
     return {"wrong_decisions": wrong, "judged_decisions": judged,
             "decision_delay_ns": f"{delay * 1e9:.4g}", "sample_margin_ns": f"{margin * 1e9:.4g}"}
 

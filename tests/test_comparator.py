@@ -44,6 +44,16 @@ def test_right_decisions_and_their_timing():
     assert margin == pytest.approx(PERIOD / 2 - 4.5e-9, abs=1e-9)
 
 
+def test_gated_clock_samples_on_the_ungated_edges():
+    time, clock, comp, vout, vcm = clock_and_decisions([0.01, -0.01, 0.01, -0.01])
+    start = 3.5e-6
+    gated = [level if (instant - start) % (2 * PERIOD) < PERIOD - 2e-9 else 0.0
+             for instant, level in zip(time, clock)]
+    wrong, judged, delay, margin = comparator.judge(time, gated, comp, vout, vcm, VDD, clock)
+    assert (wrong, judged) == (0, 2)
+    assert margin == pytest.approx(PERIOD / 2 - 4.5e-9, abs=1e-9)
+
+
 def test_swapped_sign_is_caught():
     waveform = clock_and_decisions([0.01, -0.01, 0.01], comp_of=lambda level: level > 0)
     wrong, judged, _, _ = comparator.judge(*waveform, VDD)
@@ -73,8 +83,9 @@ def test_missing_and_garbled_waveforms_fail(tmp_path):
 
 def test_waveform_columns_are_read(tmp_path):
     path = tmp_path / "waveform.txt"
-    path.write_text("0 0.1 0 0.2 0 0.3 0 0.4\n1e-9 1.1 1e-9 1.2 1e-9 1.3 1e-9 1.4\n")
-    assert comparator.read_waveform(path) == [[0, 1e-9], [0.1, 1.1], [0.2, 1.2], [0.3, 1.3], [0.4, 1.4]]
+    path.write_text("0 0.1 0 0.2 0 0.3 0 0.4 0 0.5\n1e-9 1.1 1e-9 1.2 1e-9 1.3 1e-9 1.4 1e-9 1.5\n")
+    assert comparator.read_waveform(path) == [[0, 1e-9], [0.1, 1.1], [0.2, 1.2], [0.3, 1.3], [0.4, 1.4],
+                                              [0.5, 1.5]]
 
 
 def test_a_comparator_that_never_moves_fails():
