@@ -126,9 +126,11 @@ Three changes meant to make the channel bench cheaper were reviewed by a reviewe
      - A code loaded during reset must be held on DAC_LOAD through the last reset edge; a host that drops
        DAC_LOAD with RST_N, behind a reset synchronizer, would convert with code 0 and clip the integrator.
      - medium
-     - Not fixed in this step. The logic has no reset synchronizer yet; the channel bench holds DAC_LOAD for
-       1 us after RST_N rises. A synchronizer that samples DAC_LOAD and RST_N alike comes with the logic's flow.
-     - listed in the pending list as ``logic_flow``
+     - RST_N, DAC_LOAD, the code and the sign pass through the same two synchronizer stages, so the load
+       that the last reset sample holds is taken before the logic starts, on the third CLK edge after RST_N
+       rises. Reset clears the code only after two samples without a load, which covers a load and a
+       release that the two stages resolve on different edges.
+     - the logic bench's code register test and the steady case whose load ends as RST_N rises
    * - 18
      - "The polarity farther from 40 nA" read literally would always pick the falling ramp's -40 nA.
      - low

@@ -5,7 +5,8 @@
 // charge onto WE, and steer it away at the first edge where the comparator shows
 // the crossing. A conversion closes when the firing that was on at clock 0 turns
 // off, or at the next clock 0 if that firing is still on (overrange), so N_tot
-// stays below 1000.
+// stays below 1000. RST_N clears the logic at once and releases it two edges later,
+// through a synchronizer that samples DAC_LOAD, the code and the sign alike.
 module control (
     input  logic        clk,
     input  logic        rst_n,
@@ -38,6 +39,34 @@ module control (
   logic [3:0]  code;
   logic        sign;
 
+  // Reset and load synchronizer
+  // DAC_LOAD, the code and the sign pass through two stages, as the release of RST_N
+  // does, so a host that drops DAC_LOAD together with RST_N still has its code taken.
+  logic        release_sampled, reset_n;
+  logic        load_sampled, load_synced, load_previous;
+  logic [3:0]  code_sampled, code_synced;
+  logic        sign_sampled, sign_synced;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      release_sampled <= 1'b0;
+      reset_n         <= 1'b0;
+    end else begin
+      release_sampled <= 1'b1;
+      reset_n         <= release_sampled;
+    end
+  end
+
+  always_ff @(posedge clk) begin
+    load_sampled  <= dac_load;
+    code_sampled  <= dac_code;
+    sign_sampled  <= dac_sign;
+    load_synced   <= load_sampled;
+    code_synced   <= code_sampled;
+    sign_synced   <= sign_sampled;
+    load_previous <= load_synced;
+  end
+
   // Turn-off, firing and close
   logic        frame_start, sink_held, source_held, turn_off, fire;
   logic        overrange_close, close;
@@ -64,8 +93,8 @@ module control (
   end
 
   // Phase and references
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
       phase       <= '0;
       ref_sink    <= 1'b0;
       ref_source  <= 1'b0;
@@ -79,8 +108,8 @@ module control (
   end
 
   // Counters and results
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
       net       <= '0;
       total     <= '0;
       closes    <= '0;
@@ -121,12 +150,14 @@ module control (
   assign cmp_clk = clk & cmp_enable_latched;
 
   // DAC code register
-  // The code has no asynchronous reset because a load during reset must win.
+  // The code has no asynchronous reset because a load during reset must win. Reset
+  // clears it only when neither of the last two samples held a load, because the
+  // synchronizer flops may resolve a load that ends with the reset on different edges.
   always_ff @(posedge clk) begin
-    if (dac_load) begin
-      code <= dac_code;
-      sign <= dac_sign;
-    end else if (!rst_n) begin
+    if (load_synced) begin
+      code <= code_synced;
+      sign <= sign_synced;
+    end else if (!reset_n && !load_previous) begin
       code <= '0;
       sign <= 1'b0;
     end

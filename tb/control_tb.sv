@@ -11,6 +11,7 @@ module control_tb;
   localparam int FRAME = 500;
   localparam int SECOND_FIRING = 250;
   localparam int MAX_MESSAGES = 40;
+  localparam int RELEASE_EDGES = 2;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
@@ -96,7 +97,7 @@ module control_tb;
   end
 
   // Sequencing model
-  int  model_phase, model_net, model_total, model_closes, edges;
+  int  model_phase, model_net, model_total, model_closes, edges, release_edges;
   bit  model_main, model_running;
   bit  expect_sink, expect_source, expect_negative, expect_overrange, expect_valid;
   int  expect_count_ref, expect_count_tot;
@@ -116,6 +117,7 @@ module control_tb;
     model_closes = 0;
     model_main = 1'b0;
     edges = 0;
+    release_edges = 0;
     valid_pulses = 0;
     {expect_sink, expect_source, expect_negative, expect_overrange, expect_valid} = '0;
     expect_count_ref = 0;
@@ -129,7 +131,12 @@ module control_tb;
 
   always @(posedge clk) begin
     advance();
-    if (model_running && rst_n === 1'b1) begin
+    if (model_running && rst_n === 1'b1 && release_edges < RELEASE_EDGES) begin
+      release_edges++;
+      #1;
+      check({ref_sink, ref_source, valid} === '0,
+            $sformatf("logic running %0d edges after RST_N rose", release_edges));
+    end else if (model_running && rst_n === 1'b1) begin
       bit sink_held, source_held, turn_off, fire, over, close;
 
       edge_charge.push_back(input_charge);
@@ -213,6 +220,7 @@ module control_tb;
     @(negedge clk);
     #10;
     dac_load = 1'b0;
+    clocks(2);
   endtask
 
   task automatic reset_enter();
@@ -226,19 +234,24 @@ module control_tb;
           "outputs not cleared by reset");
   endtask
 
-  task automatic reset_leave();
+  // With drop_load the host ends DAC_LOAD as RST_N rises and moves the code bus at once.
+  task automatic reset_leave(input bit drop_load = 1'b0);
     @(negedge clk);
     #20;
     advance();
     clear_model();
     rst_n = 1'b1;
+    if (drop_load) begin
+      dac_load = 1'b0;
+      dac_code = ~dac_code;
+      dac_sign = ~dac_sign;
+    end
     model_running = 1'b1;
     scanning = 1'b1;
   endtask
 
-  // The host holds DAC_LOAD across the end of reset, because a reset edge
-  // without a load clears the code.
-  task automatic restart(input real value, input int code, input bit sign);
+  task automatic restart(input real value, input int code, input bit sign,
+                         input bit drop_load = 1'b0);
     reset_enter();
     set_input(value);
     peak_volts = 0.0;
@@ -246,10 +259,12 @@ module control_tb;
     dac_sign = sign;
     dac_load = 1'b1;
     clocks(4);
-    reset_leave();
-    @(negedge clk);
-    #10;
-    dac_load = 1'b0;
+    reset_leave(drop_load);
+    if (!drop_load) begin
+      @(negedge clk);
+      #10;
+      dac_load = 1'b0;
+    end
   endtask
 
   // Host sum over valid results first..last
@@ -291,7 +306,7 @@ module control_tb;
     end
     got = measured(first, last);
     want = applied(first, last);
-    $display("%-28s %3d results  measured %8.3f nA  applied %8.3f nA  peak %.3f V",
+    $display("%-45s %3d results  measured %8.3f nA  applied %8.3f nA  peak %.3f V",
              name, last - first + 1, got, want, peak_volts);
     check(near(got, want, TOLERANCE),
           $sformatf("%s: measured %.3f nA, applied %.3f nA", name, got, want));
@@ -303,10 +318,12 @@ module control_tb;
   endtask
 
   // Steady input
-  task automatic steady(input real value, input int code, input bit sign, input int length);
+  task automatic steady(input real value, input int code, input bit sign, input int length,
+                        input bit drop_load = 1'b0);
     string name = $sformatf("steady %+.0f nA, code %s%0d", value, sign ? "-" : "+", code);
     real got;
-    restart(value, code, sign);
+    if (drop_load) name = {name, ", load ends at release"};
+    restart(value, code, sign, drop_load);
     frames(length);
     check_sum(name, 0, result_net.size() - 1, got);
     check(near(got, value + dac_current(), TOLERANCE),
@@ -412,14 +429,20 @@ module control_tb;
     dac_code = 4'd9;
     dac_sign = 1'b1;
     dac_load = 1'b1;
-    @(negedge clk);
+    clocks(3);
     #10;
     check(sink_en === thermometer(9) && source_en === '0,
           $sformatf("load in reset gave sink %h source %h", sink_en, source_en));
-    dac_load = 1'b0;
-    @(negedge clk);
-    check(sink_en === '0 && source_en === '0, "reset edge without load kept the code");
 
+    // One reset sample without a load keeps the code, two clear it
+    dac_load = 1'b0;
+    clocks(3);
+    check(sink_en === thermometer(9) && source_en === '0,
+          "one reset sample without a load cleared the code");
+    clocks(1);
+    check(sink_en === '0 && source_en === '0, "two reset samples without a load kept the code");
+
+    // Load held across the release
     dac_code = 4'd6;
     dac_sign = 1'b0;
     dac_load = 1'b1;
@@ -429,9 +452,34 @@ module control_tb;
     #10;
     dac_load = 1'b0;
     dac_code = 4'd2;
-    clocks(2);
+    clocks(3);
     check(source_en === thermometer(6) && sink_en === '0,
           $sformatf("load across reset release gave sink %h source %h", sink_en, source_en));
+
+    // Load ended one clock before the release
+    reset_enter();
+    dac_code = 4'd3;
+    dac_sign = 1'b0;
+    dac_load = 1'b1;
+    clocks(2);
+    #10;
+    dac_load = 1'b0;
+    reset_leave();
+    clocks(3);
+    check(source_en === thermometer(3) && sink_en === '0,
+          $sformatf("load ended a clock before release gave sink %h source %h", sink_en,
+                    source_en));
+
+    // Load ended as RST_N rose
+    reset_enter();
+    dac_code = 4'd11;
+    dac_sign = 1'b1;
+    dac_load = 1'b1;
+    clocks(2);
+    reset_leave(1'b1);
+    clocks(3);
+    check(sink_en === thermometer(11) && source_en === '0,
+          $sformatf("load ended at release gave sink %h source %h", sink_en, source_en));
 
     load_code(12, 1);
     check(sink_en === thermometer(12) && source_en === '0, "load while running");
@@ -498,6 +546,7 @@ module control_tb;
     steady(99.0, 0, 0, 30);
     steady(-99.0, 0, 0, 30);
     steady(440.0, 5, 1, 24);
+    steady(440.0, 5, 1, 24, 1);
 
     step_case();
     late_firing_case();
