@@ -1,0 +1,89 @@
+# swelta readout channel
+
+swelta digitizes the current of one carbon-fibre working electrode during fast-scan cyclic voltammetry in the SKY130 process.
+The electrode stays on the virtual ground of an integrator at all times.
+A bipolar current DAC of 15 units of 80 nA for each polarity removes most of the electrode's double-layer current, and a continuous dual-slope converter digitizes what is left, up to ±100 nA, at 10 kS/s.
+
+The integrator is a folded-cascode OTA with 10 pF of MIM capacitance (C_f) from WE to its output.
+At clock 0 and clock 250 of each 500-clock frame (5 MHz clock, 100 us frame), the control logic steers a 200 nA reference of the sign that opposes the charge on C_f onto WE.
+The reference stays on until the comparator sees the integrator output cross its threshold again, and the logic turns it off at the next clock edge.
+Between two turn-offs of the firing that started at clock 0, the input current is
+
+    I_in = 200 nA * N_ref / N_tot
+
+where N_ref counts the clocks with a reference on, signed by the reference, and N_tot all clocks.
+One count is 0.4 nA.
+Both crossings use the same threshold, so the comparator's and the OTA's offsets cancel, and the charge left at a turn-off is carried into the next conversion, so no charge is lost from one conversion to the next.
+
+The comparator is a preamplifier with a clocked latch, an SR hold stage and a Schmitt output.
+It is clocked only in the periods that end at an edge where the logic reads COMP (clock 0, clock 250, and every clock while a reference is on), through a clock gate in the logic, so it idles in about three clock periods of four at 40 nA.
+
+Every current of the DAC and the references is a multiple of one 40 nA unit device on gate lines from the bias cell, which takes 1 uA at IBIAS, so the background that the DAC cancels and the reference that measures the residual keep their ratio at every corner.
+The unit that switches is steered between WE and a DUMP node that a buffer holds at VCM, so it never turns off.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.71 V to 1.89 V |
+| WE | analog | working electrode, held at VCM (VDD / 2) |
+| IBIAS | analog in | 1 uA sunk by the channel from a source of at least 10 GOhm |
+| CLK | digital in | 5 MHz; it clocks the logic only |
+| RST_N | digital in | low: integrator shorted, logic cleared, VALID low. The logic leaves reset on the third rising CLK edge after RST_N rises |
+| DAC_CODE[3:0], DAC_SIGN | digital in | number of units to cancel (0 to 15) and their polarity; DAC_SIGN = 1 sinks current from WE |
+| DAC_LOAD | digital in | the code and sign are taken two CLK edges after an edge where DAC_LOAD is high, in reset too |
+| TEST_MODE | digital in | the code selects one unit alone (code k turns on unit k of the polarity DAC_SIGN names; code 0 turns on unit 1 of both polarities) |
+| COUNT_REF[9:0], COUNT_TOT[9:0] | digital out | N_ref (magnitude) and N_tot of the last conversion |
+| NEGATIVE | digital out | the reference of the last conversion was the source, so the input was negative |
+| VALID | digital out | high for one clock after each conversion, from the fourth conversion after reset |
+| OVERRANGE | digital out | the reference was still on at clock 0, so the frame closed with N_ref = N_tot = 500 |
+
+The outputs change on the rising CLK edge and are stable for the whole clock period in which VALID is high.
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Supply | 1.71 V to 1.89 V |
+| Temperature | 0 C to 70 C |
+| Clock | 5 MHz, 50% duty cycle |
+| Bias current | 1 uA into IBIAS, source resistance at least 10 GOhm |
+| Electrode | up to 1 nF of double layer behind up to 10 kOhm of solution resistance |
+| Residual input after subtraction | ±100 nA |
+| DAC range | ±15 units of 80 nA (±1.2 uA) |
+
+## Host procedure
+
+### Reset and code loading
+
+Hold RST_N low while the supply and the bias settle, and give at least a few clock edges in reset.
+Load the DAC code for the start of the scan during reset: set DAC_CODE and DAC_SIGN and hold DAC_LOAD high for at least one rising CLK edge.
+A code loaded in reset is kept through the release even when DAC_LOAD falls together with RST_N, because DAC_LOAD passes through the same two synchronizer stages as the release.
+The clock may be stopped in reset, as long as it runs for the load.
+Start the triangle at RST_N's release.
+The first three conversions after reset carry the electrode's start-up lag and are not flagged VALID.
+
+### DAC schedule
+
+During the sweep the double-layer current is close to 400 nA (1 nF at 400 V/s), so the host keeps code 5 on the polarity of the sweep.
+At each turnaround of the triangle the background reverses through the electrode's 10 us time constant, and the host steps the code by one unit at each half-unit crossing of that exponential (about 0.5, 1.6, 2.9, 4.3, 6, 8, 10.5, 14, 19 and 30 us after the corner), which keeps the residual within range.
+A code change is taken at the clock edge two edges after the DAC_LOAD edge; at most 20 fC enters WE at any code or polarity change.
+
+### Reading a conversion
+
+On each rising CLK edge where VALID is high, read COUNT_REF, COUNT_TOT and NEGATIVE.
+The current over that conversion is
+
+    I = (DAC current) + 200 nA * (NEGATIVE ? -1 : 1) * COUNT_REF / COUNT_TOT
+
+where the DAC current is the code times the unit current, positive for source units.
+Conversions tile the time axis without gaps, so the mean over several conversions is the sum of the signed N_ref over the sum of N_tot.
+When OVERRANGE is high, the residual exceeded the range for the whole frame, and the conversion only bounds it (N_ref = N_tot = 500).
+
+### Test mode and calibration
+
+With the electrode open and TEST_MODE high, the DAC code turns on one unit alone, and the converter measures it.
+Reading each unit of each polarity with one-hot codes, and code 0 with one unit of each polarity together, gives every unit current and the two references' difference in counts.
+The model's calibration uses these readings (see the model section below).
+
+## Results
