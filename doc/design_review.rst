@@ -205,9 +205,10 @@ Three changes meant to make the channel bench cheaper were reviewed by a reviewe
        -I / (200 nA - I), which reaches -1 at 100 nA. At 95 nA an overrange frame is followed by a conversion
        that closes 3 clocks later with N_ref = N_tot = 3, reading 200 nA with VALID high and OVERRANGE low.
      - medium
-     - Not mended yet. The logic must keep OVERRANGE on the conversion that closes an overrange run, and the
-       datasheet must state the usable range.
-     - listed as pending (``range_edge``)
+     - The conversion that the stretched firing closes at its turn-off keeps OVERRANGE, like the frames
+       before it. The datasheet must still state the usable range.
+     - the logic bench's range-edge cases (92, 95 and -98 nA after an excursion to 300 nA), which fail on
+       the earlier rule with full-scale readings of 3, 370 and 235 clocks
    * - 28
      - Removing the kit buffers between the logic and the DAC's switch inputs puts the cosimulation's ideal
        0.5 ns ramps straight onto an analog block, and no run would then see the drivers' load or skew.

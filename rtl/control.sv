@@ -36,6 +36,7 @@ module control (
   logic [10:0] net;
   logic [9:0]  total;
   logic [1:0]  closes;
+  logic        overrange_run;
   logic [3:0]  code;
   logic        sign;
 
@@ -108,25 +109,29 @@ module control (
   end
 
   // Counters and results
+  // The firing that an overrange close leaves on holds reference clocks only until its
+  // turn-off, so the conversion that it then closes reads full scale and keeps OVERRANGE.
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
-      net       <= '0;
-      total     <= '0;
-      closes    <= '0;
-      count_ref <= '0;
-      count_tot <= '0;
-      negative  <= 1'b0;
-      overrange <= 1'b0;
-      valid     <= 1'b0;
+      net           <= '0;
+      total         <= '0;
+      closes        <= '0;
+      count_ref     <= '0;
+      count_tot     <= '0;
+      negative      <= 1'b0;
+      overrange     <= 1'b0;
+      overrange_run <= 1'b0;
+      valid         <= 1'b0;
     end else if (close) begin
-      net       <= '0;
-      total     <= '0;
-      closes    <= closes == SUPPRESSED ? closes : closes + 2'd1;
-      count_ref <= net_next[10] ? 10'(-net_next) : net_next[9:0];
-      count_tot <= total_next;
-      negative  <= net_next[10];
-      overrange <= overrange_close;
-      valid     <= closes == SUPPRESSED;
+      net           <= '0;
+      total         <= '0;
+      closes        <= closes == SUPPRESSED ? closes : closes + 2'd1;
+      count_ref     <= net_next[10] ? 10'(-net_next) : net_next[9:0];
+      count_tot     <= total_next;
+      negative      <= net_next[10];
+      overrange     <= overrange_close | overrange_run;
+      overrange_run <= overrange_close;
+      valid         <= closes == SUPPRESSED;
     end else begin
       net   <= net_next;
       total <= total_next;

@@ -98,7 +98,7 @@ module control_tb;
 
   // Sequencing model
   int  model_phase, model_net, model_total, model_closes, edges, release_edges;
-  bit  model_main, model_running;
+  bit  model_main, model_running, model_over_run;
   bit  expect_sink, expect_source, expect_negative, expect_overrange, expect_valid;
   int  expect_count_ref, expect_count_tot;
   int  valid_pulses;
@@ -116,6 +116,7 @@ module control_tb;
     model_total = 0;
     model_closes = 0;
     model_main = 1'b0;
+    model_over_run = 1'b0;
     edges = 0;
     release_edges = 0;
     valid_pulses = 0;
@@ -160,7 +161,8 @@ module control_tb;
         expect_count_ref = model_net < 0 ? -model_net : model_net;
         expect_count_tot = model_total;
         expect_negative = model_net < 0;
-        expect_overrange = over;
+        expect_overrange = over || model_over_run;
+        model_over_run = over;
         expect_valid = model_closes > 3;
         model_net = 0;
         model_total = 0;
@@ -402,6 +404,37 @@ module control_tb;
     check_suppressed(name);
   endtask
 
+  // Overrange near the range edge
+  // An excursion stretches a firing across clock 0. Every conversion that then reads
+  // beyond the range must carry OVERRANGE, the short one that the stretched firing closes
+  // at its turn-off included, and the host's sum must stay exact.
+  task automatic range_edge_case(input real value, input int offset, input int length);
+    string name = $sformatf("range edge %+.0f nA, %0d clocks over", value, length);
+    int flagged = 0;
+    real got;
+    restart(value, 0, 0);
+    frames(6);
+    clocks(offset);
+    set_input(value > 0 ? 300.0 : -300.0);
+    clocks(length);
+    set_input(value);
+    frames(10);
+    foreach (result_net[i]) begin
+      real one = REFERENCE * result_net[i] / result_tot[i];
+      real mean = applied(i, i);
+      if (result_over[i]) flagged++;
+      else if (near(mean, 0.0, 100.0))
+        check(near(one, 0.0, 110.0),
+              $sformatf("%s: result %0d reads %.2f nA (%0d/%0d) for %.2f nA without overrange",
+                        name, i, one, result_net[i], result_tot[i], mean));
+    end
+    check(flagged > 0, $sformatf("%s: no overrange result", name));
+    check(result_over.size() > 0 && !result_over[result_over.size() - 1],
+          $sformatf("%s: still overrange at the end", name));
+    check_sum(name, 0, result_net.size() - 1, got);
+    check_suppressed(name);
+  endtask
+
   // Reset in the middle of a frame
   task automatic midrun_reset();
     real got;
@@ -553,6 +586,9 @@ module control_tb;
     overrange_case(250.0);
     overrange_case(-250.0);
     midrun_reset();
+    range_edge_case(95.0, 131, 308);
+    range_edge_case(92.0, 0, 400);
+    range_edge_case(-98.0, 131, 400);
 
     unit_readout(1, 1);
     unit_readout(15, 1);
