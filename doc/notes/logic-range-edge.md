@@ -6,6 +6,6 @@ Cause: an overrange close leaves the reference on and resets the counters, so th
 
 Fix: the logic remembers an overrange close and sets OVERRANGE on the conversion that the same firing closes at its turn-off. The counts are unchanged, so the host's sum stays exact.
 
-We first flagged every conversion in which any firing was on at clock 0. That also flagged the clock-250 firing that carries on as the main one at 100 nA, which reads 100.6 nA and is a true result, so the logic bench's "step after clock 0" case failed and the rule was narrowed to the firing that closed an overrange frame. A conversion that partly covers an out-of-range input (162 nA over 884 clocks in the sweep below) is a true reading and is not flagged.
+We first flagged every conversion in which any firing was on at clock 0. That also flagged the clock-250 firing that carries on as the main one at 100 nA, which reads 100.6 nA and is a true result, so the logic bench's "step after clock 0" case failed and the rule was narrowed to the firing that closed an overrange frame. A conversion that partly covers an out-of-range input (162 nA over 884 clocks at 95 nA after 290 clocks at 300 nA) is a true reading and is not flagged.
 
-A sweep outside CI of 92, 97 and -99 nA with excursions of 150 to 667 clocks at 8 starting phases gave no unflagged conversion beyond 110 nA for an in-range input.
+A sweep outside CI of 92, 97 and -99 nA with excursions of 150 to 668 clocks at 8 starting phases gave no unflagged conversion beyond 110 nA for an in-range input.
