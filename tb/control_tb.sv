@@ -557,6 +557,21 @@ module control_tb;
     test_mode = 1'b0;
   endtask
 
+  // Channel case of 40 nA after 400 nA subtraction
+  task automatic workload();
+    string file;
+    real got;
+    restart(440.0, 5, 1);
+    // The cells one level down are dumped too, because the power tool reads pin activity.
+    if ($value$plusargs("vcd=%s", file)) begin
+      $dumpfile(file);
+      $dumpvars(2, dut);
+    end
+    frames(10);
+    check_sum("workload", 0, result_net.size() - 1, got);
+    $dumpoff;
+  endtask
+
   initial begin
     // Units with a small spread, so a swapped unit shows in the readout
     for (int k = 1; k <= 15; k++) begin
@@ -570,31 +585,36 @@ module control_tb;
     reset_leave();
     frames(1);
 
-    dac_register();
+    // +workload is the short run whose waveform (+vcd=FILE) gives the power of the netlist
+    if ($test$plusargs("workload")) begin
+      workload();
+    end else begin
+      dac_register();
 
-    steady(40.0, 0, 0, 24);
-    steady(-40.0, 0, 0, 24);
-    steady(5.0, 0, 0, 24);
-    steady(0.0, 0, 0, 24);
-    steady(99.0, 0, 0, 30);
-    steady(-99.0, 0, 0, 30);
-    steady(440.0, 5, 1, 24);
-    steady(440.0, 5, 1, 24, 1);
+      steady(40.0, 0, 0, 24);
+      steady(-40.0, 0, 0, 24);
+      steady(5.0, 0, 0, 24);
+      steady(0.0, 0, 0, 24);
+      steady(99.0, 0, 0, 30);
+      steady(-99.0, 0, 0, 30);
+      steady(440.0, 5, 1, 24);
+      steady(440.0, 5, 1, 24, 1);
 
-    step_case();
-    late_firing_case();
-    overrange_case(250.0);
-    overrange_case(-250.0);
-    midrun_reset();
-    range_edge_case(95.0, 131, 308);
-    range_edge_case(92.0, 0, 400);
-    range_edge_case(-98.0, 131, 400);
+      step_case();
+      late_firing_case();
+      overrange_case(250.0);
+      overrange_case(-250.0);
+      midrun_reset();
+      range_edge_case(95.0, 131, 308);
+      range_edge_case(92.0, 0, 400);
+      range_edge_case(-98.0, 131, 400);
 
-    unit_readout(1, 1);
-    unit_readout(15, 1);
-    unit_readout(1, 0);
-    unit_readout(15, 0);
-    unit_readout(0, 0);
+      unit_readout(1, 1);
+      unit_readout(15, 1);
+      unit_readout(1, 0);
+      unit_readout(15, 0);
+      unit_readout(0, 0);
+    end
 
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);
