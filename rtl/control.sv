@@ -108,13 +108,37 @@ module control (
     end
   end
 
-  // Counters and results
+  // Clock gates
+  // Registers that change only at a close, while a reference is on or at a load get a
+  // gated clock, which saves most of their clock power at 5 MHz. A close can happen only
+  // while the main firing is on, and the enables are taken from that rather than from
+  // COMP, which arrives 120 ns into the period and would borrow time in the latches.
+  logic count_clk, result_clk, code_clk, count_enable, result_enable, code_enable;
+
+  assign count_enable  = ref_sink | ref_source;
+  assign result_enable = (count_enable & main_firing) | valid;
+  assign code_enable   = load_synced | (~reset_n & ~load_previous);
+
+  clock_gate count_gate (.clk, .enable(count_enable), .gated(count_clk));
+  clock_gate result_gate (.clk, .enable(result_enable), .gated(result_clk));
+  clock_gate code_gate (.clk, .enable(code_enable), .gated(code_clk));
+
+  // Counters
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) total <= '0;
+    else          total <= close ? 10'd0 : total_next;
+  end
+
+  always_ff @(posedge count_clk or negedge reset_n) begin
+    if (!reset_n) net <= '0;
+    else          net <= close ? 11'd0 : net_next;
+  end
+
+  // Results
   // The firing that an overrange close leaves on holds reference clocks only until its
   // turn-off, so the conversion that it then closes reads full scale and keeps OVERRANGE.
-  always_ff @(posedge clk or negedge reset_n) begin
+  always_ff @(posedge result_clk or negedge reset_n) begin
     if (!reset_n) begin
-      net           <= '0;
-      total         <= '0;
       closes        <= '0;
       count_ref     <= '0;
       count_tot     <= '0;
@@ -123,8 +147,6 @@ module control (
       overrange_run <= 1'b0;
       valid         <= 1'b0;
     end else if (close) begin
-      net           <= '0;
-      total         <= '0;
       closes        <= closes == SUPPRESSED ? closes : closes + 2'd1;
       count_ref     <= net_next[10] ? 10'(-net_next) : net_next[9:0];
       count_tot     <= total_next;
@@ -133,8 +155,6 @@ module control (
       overrange_run <= overrange_close;
       valid         <= closes == SUPPRESSED;
     end else begin
-      net   <= net_next;
-      total <= total_next;
       valid <= 1'b0;
     end
   end
@@ -142,27 +162,24 @@ module control (
   // Comparator clock gate
   // COMP is read only at clock 0, at clock 250 and while a reference is on, so we clock
   // the comparator only in the period before such an edge. The enable looks one edge
-  // ahead and is latched while CLK is low, as in a kit clock-gate cell.
-  logic cmp_enable, cmp_enable_latched;
+  // ahead.
+  logic cmp_enable;
 
   always_comb
     cmp_enable = phase == FRAME - 1 || phase == SECOND_FIRING - 1 || frame_start
                  || phase == SECOND_FIRING || ref_sink || ref_source;
 
-  always_latch
-    if (!clk) cmp_enable_latched = cmp_enable;
-
-  assign cmp_clk = clk & cmp_enable_latched;
+  clock_gate cmp_gate (.clk, .enable(cmp_enable), .gated(cmp_clk));
 
   // DAC code register
   // The code has no asynchronous reset because a load during reset must win. Reset
   // clears it only when neither of the last two samples held a load, because the
   // synchronizer flops may resolve a load that ends with the reset on different edges.
-  always_ff @(posedge clk) begin
+  always_ff @(posedge code_clk) begin
     if (load_synced) begin
       code <= code_synced;
       sign <= sign_synced;
-    end else if (!reset_n && !load_previous) begin
+    end else begin
       code <= '0;
       sign <= 1'b0;
     end
@@ -180,5 +197,22 @@ module control (
       end
     end
   end
+
+endmodule
+
+// Enable latched while CLK is low, as in a kit clock-gate cell, so the gated clock
+// has no glitch.
+module clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gated
+);
+
+  logic enable_latched;
+
+  always_latch
+    if (!clk) enable_latched = enable;
+
+  assign gated = clk & enable_latched;
 
 endmodule
