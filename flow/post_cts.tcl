@@ -1,0 +1,6 @@
+# Repair after the clock tree with propagated clocks
+set ::clock_tree_built 1
+source $::env(CONTROL_SDC)
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
