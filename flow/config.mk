@@ -14,13 +14,19 @@ export SLOW_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # Floorplan
-export DIE_AREA  = 0 0 150 150
-export CORE_AREA = 10 10 140 140
-export PLACE_DENSITY = 0.5
+export DIE_AREA      = 0 0 120 120
+export CORE_AREA     = 10 10 110 110
+export PLACE_DENSITY = 0.6
 
 # Clock tree
-# At 200 ns the tree needs no drive for speed, so it is built from small buffers.
-export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2
+# At 200 ns the tree needs no drive for speed, so it is built from clkbuf_1 without
+# dummy loads. The gated subtrees are not balanced against the main one with delay
+# buffers, which would toggle every clock; the skew of about 1.5 ns is left to hold
+# repair on the data paths instead.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
+                  -buf_list sky130_fd_sc_hd__clkbuf_1 \
+                  -sink_clustering_size 40 -sink_clustering_max_diameter 100 \
+                  -dont_use_dummy_load -no_insertion_delay
 
 # Timing repair after the tree, with the SDC read again
 export HOLD_SLACK_MARGIN      = 0.1
