@@ -8,7 +8,7 @@ RTL := rtl/control.sv rtl/control_cosim.sv
 
 GDS_PYTHON ?= $(if $(wildcard build/venv/bin/python),build/venv/bin/python,$(PYTHON))
 
-.PHONY: all rtl gmid channel bench test unit signoff cases crossings logic-bench clean layout layout-png
+.PHONY: all rtl gmid channel bench test unit signoff cases crossings logic-bench flow clean layout layout-png
 
 all: rtl
 
@@ -47,6 +47,9 @@ logic-bench:
 	mkdir -p build/logic
 	iverilog -g2012 -o build/logic/control_tb.vvp tb/control_tb.sv rtl/control.sv
 	vvp -n build/logic/control_tb.vvp
+
+flow:
+	$(PYTHON) flow/run.py
 
 # always redrawn: it takes a second, and a patched copy must never keep an old GDS
 layout:

@@ -73,7 +73,8 @@ Three changes meant to make the channel bench cheaper were reviewed by a reviewe
      - The supply budget left out the logic, about 10 uA for some 60 flip-flops.
      - medium
      - Transistor blocks budgeted at 27 uA; the datasheet adds the flow's power figure for the logic.
-     - ``supply_current``; the flow's power report once the flow exists
+     - ``supply_current``; the flow bench's ``logic_supply_ua`` (row ``logic_supply``, 7.32 uA at tt on the
+       workload VCD)
    * - 10
      - The channel run is too long for CI.
      - medium

@@ -36,6 +36,7 @@ Both crossings use the same threshold, so comparator and OTA offsets cancel, and
 ## Results
 
 Every figure below comes from the whole `signoff run signoff/swelta.toml` and `signoff run signoff/dac.toml` of `.ci/run` at commit 900efbe on a clean clone.
+The rows of the control logic's flow are the exception: they come from `python3 flow/run.py` at commit 7eed501, outside CI (doc/control_logic.md).
 The DAC is drawn (`layout/dac.py`) and simulated from its extracted netlist (capacitance only) in every bench; the other blocks are schematics with estimated wire loads, and the model does not exist yet.
 In the channel bench the other polarity read -39.72 nA (tt), -39.96 nA (ss_cold) and 39.64 nA (ff_hot); the table gives the polarity that lies farther from 40 nA.
 Noise is a .noise estimate, as ngspice has no periodic noise analysis.
@@ -55,6 +56,9 @@ Noise is a .noise estimate, as ngspice has no periodic noise analysis.
 | Five-unit sums, 3-sigma bound of 30 samples, sink and source (nA) | at most 2 | 3.14, 11.52 (missed) | | | `mismatch` |
 | References, 3-sigma bound of 30 samples, sink and source (%) | at most 1 | 1.09, 3.38 (missed) | | | `mismatch` |
 | Logic bench failures and unknown outputs after reset | 0 | 0, 0 | | | `logic` (Icarus) |
+| Control logic after the OpenROAD flow: worst setup and hold slack at slow and fast, 5% derate (ns) | at least 0 | slow 77.29, 0.264; fast 79.04, 0.072 | | | `flow` (7eed501) |
+| Control logic routing violations, and logic bench failures on the routed netlist | 0 | 0, 0 | | | `flow` (7eed501) |
+| Control logic supply current at 5 MHz, routed netlist, workload VCD (uA) | at most 13 | 7.32 (13.18 uW) | | | `flow` (7eed501) |
 | DAC layout: KLayout and Magic DRC, netgen LVS (213.2 by 87.7 um, 2234 fF of wiring) | clean, match | clean, match | | | `signoff/dac.toml` |
 
 ![The drawn DAC: source units at the top, sink units at the bottom, each row in common-centroid order with a dummy at each end, cascodes and steering cells towards the WE and DUMP buses in the middle](doc/dac_layout.png)
@@ -77,6 +81,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OP
 | `make channel` | the channel bench at tt, both ramp polarities, printing the converted residual | 71 CPU minutes in two parallel runs (tt, `.ci/run` at 2678599) |
 | `make bench BENCH=comparator CORNER=ff_hot` | one bench at one corner | seconds (comparator, ota_loop, dump_loop, noise) to 10 minutes (charge) |
 | `make test` | unit tests, then `signoff run` of `signoff/swelta.toml`, `signoff/dac.toml` and `signoff/ota_crossings.toml`, whole | 42.5 minutes, 226 CPU minutes (the channel bench 199 of them), `.ci/run` at 2678599 |
+| `make flow` | the control logic through the OpenROAD flow, with its slack, routing, gate-level bench and power (doc/control_logic.md) | 3 CPU minutes on two threads (7eed501) |
 | `make layout-png` | the picture of the drawn DAC in `doc/dac_layout.png` | seconds |
 
 Other targets: `make gmid` regenerates the gm/ID tables in `tables/gmid` from ngspice, `make crossings` runs the crossing benches (most of their time goes to the charge bench), and `make cases` runs the three extra channel cases (5 nA input, DAC code step, residual step) at tt (doc/channel_cases.md).
@@ -89,6 +94,7 @@ Other targets: `make gmid` regenerates the gm/ID tables in `tables/gmid` from ng
 | `layout/` | the gdstk script that draws the DAC, and the script for its picture |
 | `rtl/` | conversion control (`control.sv`) and its d_cosim shell |
 | `tb/` | self-checking Icarus bench of the control logic |
+| `flow/` | the OpenROAD flow script of the control logic, its configuration and SDC |
 | `benches/` | ngspice benches and the channel bench runner |
 | `swelta/` | measurement code (conversion read-back, noise weighting, comparator decisions, event comparison) |
 | `scripts/` | gm/ID table generator, DNL evaluation |
