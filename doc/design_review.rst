@@ -60,8 +60,7 @@ Three changes meant to make the channel bench cheaper were reviewed by a reviewe
        and a DAC_LOAD during reset is dropped.
      - medium
      - VALID from the fourth conversion, OVERRANGE frames that close at clock 0 so counters never wrap, and
-       DAC_LOAD taken on every edge, reset included (a code loaded in reset must be held through the last
-       reset edge, row 17).
+       DAC_LOAD taken on every edge, reset included, through the reset synchronizer (row 17).
      - the logic bench (``logic_bench``, ``logic_reset``)
    * - 8
      - A DAC that flips its whole code at a triangle corner leaves up to 8 pC on C_f.

@@ -13,6 +13,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 WORK = ROOT / "build" / "flow"
+RESULTS = WORK / "results" / "sky130hd" / "control" / "base"
+LOGS = WORK / "logs" / "sky130hd" / "control" / "base"
 CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "control.sdc"
 THREADS = 2
@@ -151,8 +153,8 @@ def main():
     parser.add_argument("--work", type=Path, default=WORK, help="work folder, emptied first")
     args = parser.parse_args()
     WORK = args.work.resolve()
-    RESULTS = WORK / "results" / "sky130hd" / "control" / "base"
-    LOGS = WORK / "logs" / "sky130hd" / "control" / "base"
+    RESULTS = WORK / RESULTS.relative_to(ROOT / "build" / "flow")
+    LOGS = WORK / LOGS.relative_to(ROOT / "build" / "flow")
 
     env = environment()
     shutil.rmtree(WORK, ignore_errors=True)
