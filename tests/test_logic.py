@@ -11,7 +11,8 @@ from helpers import tool
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "tb" / "control_tb.sv"
 RTL = ROOT / "rtl" / "control.sv"
-FAULT = ROOT / "tests" / "faults" / "logic_last_period.patch"
+FAULTS = [ROOT / "tests" / "faults" / name
+          for name in ("logic_last_period.patch", "logic_code_stage.patch")]
 
 SUMMARY = re.compile(r"^(failures|unknown_outputs) = (\d+)$")
 
@@ -60,11 +61,12 @@ def test_control_bench(tmp_path):
     assert figures["failures"] == 0, output
 
 
-def test_bench_catches_last_period_fault(tmp_path):
+@pytest.mark.parametrize("fault", FAULTS, ids=lambda path: path.stem)
+def test_bench_catches_fault(tmp_path, fault):
     copy = tmp_path / "rtl" / "control.sv"
     copy.parent.mkdir()
     shutil.copy(RTL, copy)
-    apply = subprocess.run([tool("patch"), "-p1", "-i", str(FAULT)],
+    apply = subprocess.run([tool("patch"), "-p1", "-i", str(fault)],
                            cwd=tmp_path, capture_output=True, text=True)
     assert apply.returncode == 0, apply.stdout + apply.stderr
     assert copy.read_text() != RTL.read_text()
