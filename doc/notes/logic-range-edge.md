@@ -8,4 +8,4 @@ Fix: the logic remembers an overrange close and sets OVERRANGE on the conversion
 
 We first flagged every conversion in which any firing was on at clock 0. That also flagged the clock-250 firing that carries on as the main one at 100 nA, which reads 100.6 nA and is a true result, so the logic bench's "step after clock 0" case failed and the rule was narrowed to the firing that closed an overrange frame. A conversion that partly covers an out-of-range input (162 nA over 884 clocks at 95 nA after 290 clocks at 300 nA) is a true reading and is not flagged.
 
-A sweep outside CI of 92, 97 and -99 nA with excursions of 150 to 668 clocks at 8 starting phases gave no unflagged conversion beyond 110 nA for an in-range input.
+A sweep outside CI, on the RTL of commit c0c6ec7, of 92, 97 and -99 nA with excursions of 150 to 668 clocks at 8 starting phases gave no unflagged conversion beyond 110 nA for an in-range input.
