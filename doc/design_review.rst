@@ -60,8 +60,7 @@ Three changes meant to make the channel bench cheaper were reviewed by a reviewe
        and a DAC_LOAD during reset is dropped.
      - medium
      - VALID from the fourth conversion, OVERRANGE frames that close at clock 0 so counters never wrap, and
-       DAC_LOAD taken on every edge, reset included (a code loaded in reset must be held through the last
-       reset edge, row 17).
+       DAC_LOAD taken on every edge, reset included, through the reset synchronizer (row 17).
      - the logic bench (``logic_bench``, ``logic_reset``)
    * - 8
      - A DAC that flips its whole code at a triangle corner leaves up to 8 pC on C_f.
@@ -73,7 +72,8 @@ Three changes meant to make the channel bench cheaper were reviewed by a reviewe
      - The supply budget left out the logic, about 10 uA for some 60 flip-flops.
      - medium
      - Transistor blocks budgeted at 27 uA; the datasheet adds the flow's power figure for the logic.
-     - ``supply_current``; the flow's power report once the flow exists
+     - ``supply_current``; the flow bench's ``logic_supply_ua`` (row ``logic_supply``, 7.32 uA at tt on the
+       workload VCD)
    * - 10
      - The channel run is too long for CI.
      - medium
@@ -205,9 +205,10 @@ Three changes meant to make the channel bench cheaper were reviewed by a reviewe
        -I / (200 nA - I), which reaches -1 at 100 nA. At 95 nA an overrange frame is followed by a conversion
        that closes 3 clocks later with N_ref = N_tot = 3, reading 200 nA with VALID high and OVERRANGE low.
      - medium
-     - Not mended yet. The logic must keep OVERRANGE on the conversion that closes an overrange run, and the
-       datasheet must state the usable range.
-     - listed as pending (``range_edge``)
+     - The conversion that the stretched firing closes at its turn-off keeps OVERRANGE, like the frames
+       before it. The datasheet must still state the usable range.
+     - the logic bench's range-edge cases (92, 95 and -98 nA after an excursion to 300 nA), which fail on
+       the earlier rule with full-scale readings of 3, 370 and 235 clocks
    * - 28
      - Removing the kit buffers between the logic and the DAC's switch inputs puts the cosimulation's ideal
        0.5 ns ramps straight onto an analog block, and no run would then see the drivers' load or skew.
