@@ -6,7 +6,7 @@
 // the crossing. A conversion closes when the firing that was on at clock 0 turns
 // off, or at the next clock 0 if that firing is still on (overrange), so N_tot
 // stays below 1000. RST_N clears the logic at once and releases it two edges later,
-// through a synchronizer that samples DAC_LOAD, the code and the sign alike.
+// through a synchronizer that samples DAC_LOAD alike.
 module control (
     input  logic        clk,
     input  logic        rst_n,
@@ -41,12 +41,12 @@ module control (
   logic        sign;
 
   // Reset and load synchronizer
-  // DAC_LOAD, the code and the sign pass through two stages, as the release of RST_N
-  // does, so a host that drops DAC_LOAD together with RST_N still has its code taken.
+  // DAC_LOAD passes through two stages, as the release of RST_N does, so a host that
+  // drops DAC_LOAD together with RST_N still has its code taken. The code bus is taken
+  // directly when the load leaves the stages, so the host must hold it until two edges
+  // after DAC_LOAD falls; a bus through stages of its own could resolve apart from the load.
   logic        release_sampled, reset_n;
   logic        load_sampled, load_synced, load_previous;
-  logic [3:0]  code_sampled, code_synced;
-  logic        sign_sampled, sign_synced;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -60,11 +60,7 @@ module control (
 
   always_ff @(posedge clk) begin
     load_sampled  <= dac_load;
-    code_sampled  <= dac_code;
-    sign_sampled  <= dac_sign;
     load_synced   <= load_sampled;
-    code_synced   <= code_sampled;
-    sign_synced   <= sign_sampled;
     load_previous <= load_synced;
   end
 
@@ -177,8 +173,8 @@ module control (
   // synchronizer flops may resolve a load that ends with the reset on different edges.
   always_ff @(posedge code_clk) begin
     if (load_synced) begin
-      code <= code_synced;
-      sign <= sign_synced;
+      code <= dac_code;
+      sign <= dac_sign;
     end else begin
       code <= '0;
       sign <= 1'b0;

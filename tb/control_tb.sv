@@ -236,18 +236,14 @@ module control_tb;
           "outputs not cleared by reset");
   endtask
 
-  // With drop_load the host ends DAC_LOAD as RST_N rises and moves the code bus at once.
+  // With drop_load the host ends DAC_LOAD as RST_N rises.
   task automatic reset_leave(input bit drop_load = 1'b0);
     @(negedge clk);
     #20;
     advance();
     clear_model();
     rst_n = 1'b1;
-    if (drop_load) begin
-      dac_load = 1'b0;
-      dac_code = ~dac_code;
-      dac_sign = ~dac_sign;
-    end
+    if (drop_load) dac_load = 1'b0;
     model_running = 1'b1;
     scanning = 1'b1;
   endtask
@@ -267,6 +263,11 @@ module control_tb;
       #10;
       dac_load = 1'b0;
     end
+
+    // The bus may move once two edges have passed since DAC_LOAD fell.
+    clocks(3);
+    dac_code = ~dac_code;
+    dac_sign = ~dac_sign;
   endtask
 
   // Host sum over valid results first..last
@@ -484,8 +485,9 @@ module control_tb;
     @(negedge clk);
     #10;
     dac_load = 1'b0;
+    clocks(2);
     dac_code = 4'd2;
-    clocks(3);
+    clocks(1);
     check(source_en === thermometer(6) && sink_en === '0,
           $sformatf("load across reset release gave sink %h source %h", sink_en, source_en));
 

@@ -4,17 +4,17 @@ The conversion control (`rtl/control.sv`) is one SystemVerilog module that runs 
 
 ## Reset and DAC load
 
-RST_N clears the logic at once, and its release passes through two synchronizer flops. DAC_LOAD, DAC_CODE and DAC_SIGN are sampled by the same two stages, so the code register always sees a load together with the reset state of the same edge.
+RST_N clears the logic at once, and its release passes through two synchronizer flops. DAC_LOAD is sampled by the same two stages, so the code register always sees a load together with the reset state of the same edge. The code bus is taken directly when the load leaves the stages, because a bus through flops of its own could resolve apart from DAC_LOAD near an edge and load a wrong code.
 
 | Rising CLK edge after RST_N rises | What happens in the logic |
 |---|---|
-| 1st | RST_N is sampled high, together with DAC_LOAD and the code |
+| 1st | RST_N is sampled high, together with DAC_LOAD |
 | 2nd | the internal reset is released; the code that the last reset sample held is in the code register |
 | 3rd | clock 0 of the first frame: the first firing |
 
 The first frame therefore starts two clocks later than RST_N alone would start it. The integrator is released by RST_N directly in the channel top, so it integrates the input alone for those two clocks (at most 40 fC, or 4 mV on C_f at 100 nA), which lands in the first conversion. VALID comes from the fourth conversion as before.
 
-A host may drop DAC_LOAD on the same edge as it raises RST_N, and it may move the code bus at the same time. While running, a code sampled with DAC_LOAD high reaches the DAC two edges after the sampling edge. Reset clears the code only after two reset samples in a row without a load, because a load that ends together with the reset can be resolved on different edges by the two synchronizer flops.
+A host may drop DAC_LOAD on the same edge as it raises RST_N. It must hold DAC_CODE and DAC_SIGN from the edge before DAC_LOAD rises until two edges after DAC_LOAD falls. While running, a code sampled with DAC_LOAD high reaches the DAC two edges after the sampling edge. Reset clears the code only after two reset samples in a row without a load, because a load that ends together with the reset can be resolved on different edges by the two synchronizer flops.
 
 ## Overrange
 
