@@ -61,8 +61,10 @@ def compare(model, folder, logs, vdd):
         bench = agreement.Bench(polarity, polarity * channel.EXPECTED_NA, agreement.bench_times(deck), vdd)
         ours, replayed = agreement.replay(model, bench, time_points, columns)
         for number, (mine, theirs) in enumerate(zip(ours, transistors), agreement.COMPARED[0]):
-            print(f"counts_{name}_{number} = model {mine.signed_ref}/{mine.count_tot}, "
-                  f"transistors {-theirs[0] if theirs[2] else theirs[0]}/{theirs[1]}")
+            print(f"model_ref_{name}_{number} = {mine.signed_ref}")
+            print(f"model_tot_{name}_{number} = {mine.count_tot}")
+            print(f"transistor_ref_{name}_{number} = {-theirs[0] if theirs[2] else theirs[0]}")
+            print(f"transistor_tot_{name}_{number} = {theirs[1]}")
         worst = max(worst, agreement.count_error(ours, transistors))
         replay_worst = max(replay_worst, agreement.count_error(replayed, transistors))
     print(f"logic_replay_counts = {replay_worst}")
