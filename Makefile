@@ -57,3 +57,34 @@ layout-png: layout
 
 clean:
 	rm -rf build
+
+# model records outside CI: block runs and the cycle at each corner, kept apart because
+# every signoff sim empties its run folder
+MODEL_CORNERS := tt ss_cold ff_hot
+MODEL_RUNS := build/signoff/swelta.sim.model_cycle/spec/model_cycle
+MODEL_RECORDS := build/model_records
+
+.PHONY: model model-cycle model-parameters model-linearity model-noise model-calibration model-records model-png
+
+model: rtl layout
+	signoff sim $(CONFIG) model --corner tt
+
+model-cycle: rtl layout
+	signoff sim $(CONFIG) model_cycle --corner $(CORNER)
+
+model-parameters: rtl layout
+	status=0; for corner in $(MODEL_CORNERS); do \
+	  signoff sim $(CONFIG) model_cycle --corner $$corner || status=1; \
+	  mkdir -p $(MODEL_RECORDS)/$$corner; \
+	  cp $(MODEL_RUNS)/$$corner/model_parameters.json $(MODEL_RUNS)/$$corner/model_cycle.csv $(MODEL_RECORDS)/$$corner/ || status=1; \
+	done; exit $$status
+
+model-linearity model-noise model-calibration: model-parameters
+	$(PYTHON) scripts/model_records.py $(MODEL_RECORDS) --only $(subst model-,,$@)
+
+model-records: model-parameters
+	$(PYTHON) scripts/model_records.py $(MODEL_RECORDS)
+
+# the datasheet's cycle picture from the tt cycle table (matplotlib in build/venv)
+model-png:
+	$(GDS_PYTHON) scripts/model_cycle_png.py $(MODEL_RECORDS)/tt/model_cycle.csv --out doc/model_cycle.png

@@ -109,7 +109,8 @@ def cycle_figures(model, folder):
         print(f"{name} = {value:.4f}")
     print(f"cycle_conversions = {len(quiet)}")
 
-    lines = [f"# model cycle, corner {model.corner}, run {folder}, revision {revision()}",
+    run = folder.resolve().relative_to(ROOT) if folder.resolve().is_relative_to(ROOT) else folder
+    lines = [f"# model cycle, corner {model.corner}, run {run} at {revision()}",
              "clock,applied_na,reconstructed_na,calibrated_na,noisy_applied_na,noisy_reconstructed_na"]
     for plain, with_noise in zip(quiet, noisy):
         lines.append(f"{plain.clock},{plain.applied_na:.4f},{plain.reconstructed_na():.4f},"
