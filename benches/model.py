@@ -85,11 +85,11 @@ def run_channel(folder):
 
 
 def revision():
-    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    result = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
     return result.stdout.strip() or "unknown"
 
 
-def cycle_figures(model, folder):
+def cycle_figures(model, folder, source):
     """The cycle without and with noise, before and after the test-mode calibration."""
     quiet = cycle.replay(model)
     noisy = cycle.replay(model, noise=Noise(model, cycle.PERIOD_CLOCKS + cycle.LEAD_FRAMES * cycle.FRAME))
@@ -110,7 +110,7 @@ def cycle_figures(model, folder):
     print(f"cycle_conversions = {len(quiet)}")
 
     run = folder.resolve().relative_to(ROOT) if folder.resolve().is_relative_to(ROOT) else folder
-    lines = [f"# model cycle, corner {model.corner}, run {run} at {revision()}",
+    lines = [f"# model cycle, corner {model.corner}, run {run} at {source}",
              "clock,applied_na,reconstructed_na,calibrated_na,noisy_applied_na,noisy_reconstructed_na"]
     for plain, with_noise in zip(quiet, noisy):
         lines.append(f"{plain.clock},{plain.applied_na:.4f},{plain.reconstructed_na():.4f},"
@@ -126,6 +126,7 @@ def main():
                         help="compare with the channel runs already in this folder instead of running them")
     args = parser.parse_args()
     started = time.process_time()
+    source = revision()
     folder = Path(environment("SIGNOFF_DIR")) if not args.stored else args.stored
 
     if args.stored:
@@ -136,7 +137,7 @@ def main():
         logs = None if args.cycle else run_channel(folder)
     if logs is not None:
         compare(model, folder, logs, model.vdd)
-    cycle_figures(model, folder)
+    cycle_figures(model, folder, source)
 
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = time.process_time() - started
