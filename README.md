@@ -36,9 +36,10 @@ Both crossings use the same threshold, so comparator and OTA offsets cancel, and
 ## Results
 
 Every figure below comes from the whole `signoff run signoff/swelta.toml` and `signoff run signoff/dac.toml` of `.ci/run` at commit 900efbe on a clean clone.
-The DAC is drawn (`layout/dac.py`) and simulated from its extracted netlist (capacitance only) in every bench; the other blocks are schematics with estimated wire loads, and the model does not exist yet.
+The DAC is drawn (`layout/dac.py`) and simulated from its extracted netlist (capacitance only) in every bench; the other blocks are schematics with estimated wire loads.
 In the channel bench the other polarity read -39.72 nA (tt), -39.96 nA (ss_cold) and 39.64 nA (ff_hot); the table gives the polarity that lies farther from 40 nA.
 Noise is a .noise estimate, as ngspice has no periodic noise analysis.
+The two model rows come from `signoff sim` of their own bench, not from `.ci/run`, and doc/model.md describes the model and its records.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -54,6 +55,8 @@ Noise is a .noise estimate, as ngspice has no periodic noise analysis.
 | Wrong comparator decisions, and narrowest margin to the sampling edge (ns) | 0, at least 5 | 0, 94.7 | 0, 82.3 | 0, 96.8 | `comparator` |
 | Five-unit sums, 3-sigma bound of 30 samples, sink and source (nA) | at most 2 | 3.14, 11.52 (missed) | | | `mismatch` |
 | References, 3-sigma bound of 30 samples, sink and source (%) | at most 1 | 1.09, 3.38 (missed) | | | `mismatch` |
+| Model against transistors, conversions 4 and 5 of both polarities (counts) | at most 2 (tt) | 2 | | | `model` (`signoff sim` at 4eeecc0) |
+| Largest conversion error over a voltammetry cycle, model, noise excluded (nA) | at most 1.5 | 0.72 | 0.76 | 0.88 | `model_cycle` (`signoff sim` at 4c24c64) |
 | Logic bench failures and unknown outputs after reset | 0 | 0, 0 | | | `logic` (Icarus) |
 | DAC layout: KLayout and Magic DRC, netgen LVS (213.2 by 87.7 um, 2234 fF of wiring) | clean, match | clean, match | | | `signoff/dac.toml` |
 
@@ -77,6 +80,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OP
 | `make channel` | the channel bench at tt, both ramp polarities, printing the converted residual | 71 CPU minutes in two parallel runs (tt, `.ci/run` at 2678599) |
 | `make bench BENCH=comparator CORNER=ff_hot` | one bench at one corner | seconds (comparator, ota_loop, dump_loop, noise) to 10 minutes (charge) |
 | `make test` | unit tests, then `signoff run` of `signoff/swelta.toml`, `signoff/dac.toml` and `signoff/ota_crossings.toml`, whole | 42.5 minutes, 226 CPU minutes (the channel bench 199 of them), `.ci/run` at 2678599 |
+| `make model` | the model bench at tt: block runs, the channel run and the comparison, then the cycle | 85 CPU minutes, nearly all in the channel run (4eeecc0) |
+| `make model-records` | the cycle bench at each corner, then DAC linearity, long noise records and the calibration from the model (doc/model.md) | about 5 minutes |
 | `make layout-png` | the picture of the drawn DAC in `doc/dac_layout.png` | seconds |
 
 Other targets: `make gmid` regenerates the gm/ID tables in `tables/gmid` from ngspice, `make crossings` runs the crossing benches (most of their time goes to the charge bench), and `make cases` runs the three extra channel cases (5 nA input, DAC code step, residual step) at tt (doc/channel_cases.md).
@@ -90,7 +95,7 @@ Other targets: `make gmid` regenerates the gm/ID tables in `tables/gmid` from ng
 | `rtl/` | conversion control (`control.sv`) and its d_cosim shell |
 | `tb/` | self-checking Icarus bench of the control logic |
 | `benches/` | ngspice benches and the channel bench runner |
-| `swelta/` | measurement code (conversion read-back, noise weighting, comparator decisions, event comparison) |
+| `swelta/` | measurement code (conversion read-back, noise weighting, comparator decisions, event comparison), and the channel model in `swelta/model/` |
 | `scripts/` | gm/ID table generator, DNL evaluation |
 | `signoff/` | sign-off configurations (`swelta.toml`, and `dac.toml` for the drawn DAC), the locked limits and the pending list |
 | `doc/` | design review table, simulation time, notes on design failures |
