@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from swelta.comparator import BadWaveform, crossings, read_waveform, value_at
-from swelta.conversion import MeasurementError, parse_figures
+from swelta.conversion import MeasurementError
 from swelta.model.parameters import FORMAT, check
 from swelta.noise import SpectrumError, read_spectrum
 

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Model records too long for CI: DAC linearity through the converter, long noise records, calibration."""
 import argparse
-import math
 import sys
 from pathlib import Path
 

@@ -2,7 +2,7 @@
 import re
 from dataclasses import dataclass
 
-from swelta.comparator import BadWaveform, value_at
+from swelta.comparator import crossings, value_at
 from swelta.events import FIRST_EDGE, PERIOD
 from swelta.model.channel import Channel
 
@@ -46,7 +46,7 @@ def replay(parameters, bench, time, columns):
     """
     half = bench.vdd / 2
     firings = [instant for name in ("ref_sink", "ref_source")
-               for instant in _rises(time, columns[name], half) if instant > bench.t_reset]
+               for instant in crossings(time, columns[name], half, +1) if instant > bench.t_reset]
     if not firings:
         raise AgreementError("no reference fires after reset in the transistor run")
     first = round((min(firings) - FIRST_EDGE) / PERIOD)
@@ -84,11 +84,6 @@ def replay(parameters, bench, time, columns):
     return [conversions["model"][k] for k in pick], [conversions["replayed"][k] for k in pick]
 
 
-def _rises(time, values, level):
-    from swelta.comparator import crossings
-    return crossings(time, values, level, +1)
-
-
 def count_error(model, transistors):
     """Largest difference in counts, N_ref (signed) or N_tot, over matching conversions."""
     if len(model) != len(transistors):
@@ -99,6 +94,3 @@ def count_error(model, transistors):
         signed = -count_ref if negative else count_ref
         worst = max(worst, abs(ours.signed_ref - signed), abs(ours.count_tot - count_tot))
     return worst
-
-
-__all__ = ["AgreementError", "BadWaveform", "Bench", "bench_times", "count_error", "replay"]

@@ -2,7 +2,7 @@
 from dataclasses import dataclass
 
 from swelta.model.channel import REFERENCE_NA, Channel
-from swelta.model.logic import SUPPRESSED, UNITS
+from swelta.model.logic import UNITS
 
 # conversions averaged for each read, after those that VALID suppresses
 READ_CONVERSIONS = 10
@@ -62,15 +62,7 @@ def calibrate(parameters):
                  reference_sink, reference_source)
 
 
-def nominal():
-    from swelta.model.channel import UNIT_NA
-    return Units([UNIT_NA] * UNITS, [UNIT_NA] * UNITS, REFERENCE_NA, REFERENCE_NA)
-
-
 def actual(parameters):
     """The block runs' own currents, which the calibration should find."""
     return Units(list(parameters.sink_units_na), list(parameters.source_units_na),
                  parameters.reference_sink_na, parameters.reference_source_na)
-
-
-__all__ = ["READ_CONVERSIONS", "SUPPRESSED", "Units", "actual", "calibrate", "nominal", "read"]
