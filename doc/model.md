@@ -107,6 +107,7 @@ With nominal units the calibration has little to correct, and the cycle error is
 
 `make model-parameters` runs the `model_cycle` bench at each corner and keeps its parameter file and cycle table in `build/model_records/CORNER/`.
 `make model-linearity`, `make model-noise` and `make model-calibration` (or `make model-records` for all three) then use the model, and `make model-png` draws the picture above from the tt table.
+The picture needs matplotlib, which `.ci/run` does not install (`build/venv/bin/python -m pip install matplotlib`).
 
 Linearity is read through the converter: each code from -15 to +15 converts a faradic current of code × 80 nA for 20 conversions, and the residual gives the DAC's transfer.
 
