@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Channel cases at tt: a 5 nA input, a DAC code step and a residual step during a run."""
 import argparse
+import math
 import resource
 import subprocess
 import sys
@@ -27,7 +28,11 @@ MINUTES = 120
 
 # Conversion k closes in frame k - 1 after reset, on the turn-off of the firing that started at
 # its clock 0, and VALID rises first at conversion FIRST_VALID.
-CLOCK_ZERO = 80.201e-6
+# Reset ends at 80.05 us; the synchronizer's two edges follow, and clock 0 is the third edge.
+T_RESET = 80.05e-6
+SYNCHRONIZER_EDGES = 2
+CLOCK_ZERO = (channel.RUN_START + (math.floor((T_RESET - channel.RUN_START) / channel.PERIOD) + 1
+                                   + SYNCHRONIZER_EDGES) * channel.PERIOD + 1e-9)
 FRAME = 100e-6
 FIRST_FRAME = CLOCK_ZERO + (FIRST_VALID - 1) * FRAME
 
@@ -109,7 +114,8 @@ def figure_names(case):
 
 
 def write_case(folder, case, header, netlist, logic, vdd):
-    deck = channel.write_deck(folder, case.name, case.parameters, header, netlist, logic)
+    deck = channel.write_deck(folder, case.name, case.parameters, header, netlist, logic,
+                              clock_stop=case.stop + 1e-6)
     circuit = deck.read_text().split("\n.control", 1)[0]
     deck.write_text(circuit + "\n" + control(case, vdd))
     return deck

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Channel bench: both ramp polarities at one corner, printing the worst residual and the supply current."""
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -10,6 +11,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from swelta.comparator import crossings  # noqa: E402
+from swelta.events import read_channel_waveform  # noqa: E402
 from swelta.conversion import (MeasurementError, bus_value, flag_value, parse_figures,  # noqa: E402
                                residual_na, worst_against)
 
@@ -38,21 +41,21 @@ RUN_START = 78e-6
 CLOCK_STOP = 600e-6
 
 
-def write_clock(folder):
+def write_clock(folder, stop=CLOCK_STOP):
     starts = [BURST_START + k * PERIOD for k in range(BURST_PERIODS)]
-    starts += [RUN_START + k * PERIOD for k in range(round((CLOCK_STOP - RUN_START) / PERIOD))]
+    starts += [RUN_START + k * PERIOD for k in range(round((stop - RUN_START) / PERIOD) + 1)]
     lines = ["0 0s"]
     for start in starts:
         lines += [f"{start:.9e} 1s", f"{start + PERIOD / 2:.9e} 0s"]
     (folder / "clock.txt").write_text("\n".join(lines) + "\n")
 
 
-def write_deck(folder, name, parameters, header, netlist, logic):
+def write_deck(folder, name, parameters, header, netlist, logic, clock_stop=CLOCK_STOP):
     kit_cells = Path(environment("PDK_ROOT")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     template = (ROOT / "benches" / "channel.sp").read_text()
     title, body = template.split("\n", 1)
     deck = folder / f"channel_{name}.sp"
-    write_clock(folder)
+    write_clock(folder, clock_stop)
     circuit, control = body.split("\n.control", 1)
     # the run's parameters come last, so they win over the template's defaults
     deck.write_text("\n".join([
@@ -99,6 +102,29 @@ def simulate(deck, seconds):
     return text
 
 
+# host input edges of the channel deck: DAC_LOAD, RST_N, the end of DAC_LOAD
+HOST_EDGES = [10e-6, 80.05e-6, 81.05e-6]
+GAP = re.compile(r"XSPICE time is behind vtime:\s*XSPICE\s+(\S+)\s+Cosim\s+(\S+)")
+
+
+def check_gaps(text, waveform, vdd, host_edges=HOST_EDGES):
+    """Fail if COMP or a host input changed while the logic ran ahead of the analog solver.
+
+    d_cosim then takes the change late, at the logic's own time, and says so only in the log.
+    """
+    gaps = [(float(behind), float(ahead)) for behind, ahead in GAP.findall(text)]
+    if text.count("XSPICE time is behind vtime") != len(gaps):
+        raise MeasurementError("an unparsed d_cosim time message in the log")
+    time, columns = read_channel_waveform(waveform)
+    edges = crossings(time, columns["comp"], vdd / 2) + list(host_edges)
+    for behind, ahead in gaps:
+        for edge in edges:
+            if behind <= edge <= ahead:
+                raise MeasurementError(f"an input changed at {edge:.9e} s, while the logic ran ahead "
+                                       f"of the analog solver from {behind:.9e} to {ahead:.9e} s")
+    return len(gaps)
+
+
 def conversions(figures, vdd):
     result = []
     for which in ("first", "second"):
@@ -132,9 +158,11 @@ def main():
     signed = []
     currents = []
     for polarity, text in zip((1, -1), logs):
+        name = "rising" if polarity > 0 else "falling"
+        gaps = check_gaps(text, folder / f"waveform_{name}.txt", vdd)
+        print(f"logic_ahead_{name} = {gaps}")
         figures = parse_figures(text, FIGURES)
         residual = residual_na(conversions(figures, vdd))
-        name = "rising" if polarity > 0 else "falling"
         print(f"residual_{name}_na = {residual:.4f}")
         print(f"vout_swing_{name}_v = {figures['vout_max'] - figures['vout_min']:.4f}")
         signed.append(polarity * residual)

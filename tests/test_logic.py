@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "tb" / "control_tb.sv"
 RTL = ROOT / "rtl" / "control.sv"
 FAULTS = [ROOT / "tests" / "faults" / name
-          for name in ("logic_last_period.patch", "logic_code_stage.patch")]
+          for name in ("logic_last_period.patch", "logic_comparator_enable.patch")]
 
 SUMMARY = re.compile(r"^(failures|unknown_outputs) = (\d+)$")
 

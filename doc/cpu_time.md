@@ -5,9 +5,39 @@ It prints the CPU time of both together as `cpu_minutes`.
 
 ## Where the time goes
 
-After reset every 200 ns clock period takes about 65 time points, evenly over the run (64 to 66 in every stretch from 78 us to 490 us of the tt run below).
-About 26 of them fall in the 10 ns after the rising clock edge and about 31 in the 20 ns after the falling edge, where the comparator decides.
+Every clocked comparator period takes about 67 time points, most of them in the 10 ns after each edge of the comparator's clock, where the latch resets and decides.
+The comparator is clocked only in the period before an edge where the logic reads COMP, and CLK is a digital pin of the logic, so a period in which the comparator idles has no analog edge and takes about 3 time points (2 in most such periods, with the bench's 100 ns step limit).
+In the tt rising run from 80 us to 250 us, 412 periods were clocked and 431 idle; from conversion 3 on, a reference is on in about one period of five, so about a quarter of the periods are clocked.
 Matrix loading dominates, so the cost grows with the device count as much as with the time points.
+
+Before the clock gate every period took about 65 points, because the analog clock's edges and the kit buffers on CLK set breakpoints even when nothing else moved, and the bench took about three times as long.
+
+## The bench on the gated comparator
+
+The events of the rising ramp at tt on the current circuit (comparator clock gate, reset synchronizer) were compared clock by clock from 79 us to 495 us, through conversion 5, with `python3 -m swelta.events`.
+
+| Run | Settings | Events against the tight run | Conversions 4 and 5 | Time |
+|---|---|---|---|---|
+| tight | reltol 1e-4, default XSPICE truncation tolerance | | 101/506, 100/501 (39.92 nA) | 34 minutes |
+| default truncation tolerance | reltol 1e-3, default XSPICE truncation tolerance | identical (20 events) | the same | 21 minutes |
+| the bench's own | KLU, XSPICE truncation tolerance 3 | identical (20 events) | the same | about 15 minutes |
+
+The runs were single ngspice processes on a machine with four to six other runs; the times are wall minutes.
+The bench's own settings therefore keep every event of the tight run through both measured conversions, which they no longer did on the ungated circuit.
+
+The channel bench (`signoff sim`, both polarities, extracted DAC) took these CPU minutes:
+
+| Corner | Gated comparator | Before |
+|---|---|---|
+| tt | 24.0 | 70.8 |
+| ss_cold | 31.5 | 61.6 |
+| ff_hot | 15.7 | 67.0 |
+
+The rising ramp costs more than the falling one at every corner, because after release the electrode's lag keeps a reference on for about 70 us, in which every period is clocked.
+
+With the logic ahead of the analog solver across a rejected time step, ngspice prints "XSPICE time is behind vtime" and the Icarus shim "time reversal".
+A host input or a COMP change inside such a gap would reach the logic late, so the bench reads each gap from the log and fails if a COMP crossing or a host edge falls inside one (`logic_ahead_rising` and `logic_ahead_falling` give their count).
+The gaps were at most one time step long (15 to 37 ns), and none held an input change in the runs above.
 
 ## Settings and what each was judged against
 
@@ -56,7 +86,7 @@ Rates are CPU seconds per microsecond of simulated time after reset, compared be
 |---|---|---|---|
 | RE ramping from 10 us, through reset, with VALID from conversion 2 (OTA of commit a4e7c64) | would save the two frames before conversion 4 | conversion 2 read 138.7 nA (rising) and -78.2 nA (falling), conversion 3 27.0 and -41.2 nA, against 39.8 and -39.8 nA at conversion 5 | no |
 | 32 kit buffers between the logic and the DAC's switch inputs removed | 4.24 to 4.36 against 5.30 s/us | not judged | no, see the design review's row 28 |
-| comparator held in its reset phase (an estimate of clocking it only before edges that read it) | 46 against 62 time points a clock period, 3.48 against 5.14 s/us | not a working circuit | not built |
+| comparator held in its reset phase (an estimate of clocking it only before edges that read it) | 46 against 62 time points a clock period, 3.48 against 5.14 s/us | not a working circuit | built as the clock gate described above |
 | raised-cosine bench clock, no breakpoints | 6.11 against 4.24 s/us | not judged | no |
 | `option abstol=1e-10` | 52,087 against 52,121 Newton iterations from 0 to 100 us | not judged | no |
 | the bench's own settings, XSPICE truncation tolerance 3 (OTA of commit e39627a) | 16.8 CPU minutes from 0 to 320 us | first turn-off after release one clock early against the tight run | kept, as the bench's setting, with this listed |
@@ -77,5 +107,5 @@ VALID therefore stays from the fourth conversion, and the triangle starts when r
 
 ## Levers not yet taken
 
-- Clocking the comparator only before the clock edges that read it (clock 0, clock 250, and every edge while a reference is on) would leave it idle in about four of five periods. The estimate above puts the saving near a quarter of the channel bench's CPU time, and it also saves the comparator's switching power. It changes the comparator's clocking and the logic's outputs, so it needs its own review, a comparator bench with idle gaps, and a new tight run.
 - Fewer devices. The DAC and its bias hold half of the channel's transistors, and a unit device drawn as a stack of long gates multiplies them (see the note on DAC unit mismatch).
+- The start-up after release. The rising ramp's first firing after release lasts about 70 us with the comparator clocked in every period, which is a third of that polarity's time.
