@@ -37,7 +37,7 @@ aclock [clk] clock_edges
 .param t_reset = 80.05u
 .param code_sign = {polarity > 0 ? 1 : 0}
 vreset reset_source 0 pwl(0 0 {t_reset} 0 {t_reset + 2n} {vdd})
-* A load in reset must be held to the last reset edge, because reset edges without DAC_LOAD clear the code.
+* The load spans the end of reset; two reset samples in a row without DAC_LOAD would clear the code.
 vload load_source 0 pwl(0 0 10u 0 10.002u {vdd} {t_reset + 1u} {vdd} {t_reset + 1.002u} 0
 + {t_code_step} 0 {t_code_step + 2n} {vdd} {t_code_step + 1u} {vdd} {t_code_step + 1.002u} 0)
 .param t_bits = {t_code_step - 0.5u}

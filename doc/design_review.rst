@@ -7,6 +7,7 @@ A second reading of the plan found three more cases (rows 12 to 14).
 The changes that followed from them, and the other departures of the first circuit from the plan, were reviewed the same way by a reviewer who had only the requirements, the plan and the list of changes (rows 15 to 18).
 The first whole channel was then reviewed from its cells, benches, logic, waveforms and a clean-clone CI run (rows 19 to 24).
 Three changes meant to make the channel bench cheaper were reviewed by a reviewer who had only the requirements, the plan and the list of changes (rows 25 to 29): VALID from the second conversion after reset, the kit buffers between the logic and the DAC's switch inputs removed, and the bench's RE ramp started before reset ends.
+The comparator's clock gate, CLK as a digital pin of the logic, and the reset synchronizer were reviewed the same way (rows 30 to 36).
 
 .. list-table::
    :header-rows: 1
@@ -222,3 +223,52 @@ Three changes meant to make the channel bench cheaper were reviewed by a reviewe
      - low
      - The code register has no asynchronous reset and DAC_LOAD wins over reset.
      - the logic bench's code register test (load in reset and across the release)
+   * - 30
+     - The channel cases' decks take the bench clock, which stopped at 600 us, while two cases run to 710 and
+       810 us, so their later conversions had no clock.
+     - high
+     - The clock file runs to each deck's own stop time.
+     - ``make cases`` (outside CI)
+   * - 31
+     - DAC_CODE and DAC_SIGN went through synchronizer flops of their own. A bus that moves 1 ps before an edge
+       while DAC_LOAD falls 1 ps after it loaded code +10 in place of -5 in Icarus, 1.2 uA into WE.
+     - high
+     - Only DAC_LOAD is synchronized. The code register takes the bus when the load leaves the stages, and the
+       host must hold the bus until two edges after DAC_LOAD falls (the datasheet's host procedure).
+     - the logic bench's load cases, with the bus moved three edges after DAC_LOAD falls
+   * - 32
+     - The cases bench still put clock 0 at 80.2 us, so the residual step came 300 ns before clock 0 instead of
+       100 ns after it.
+     - medium
+     - Clock 0 is computed from the end of reset and the synchronizer's two edges (80.6 us).
+     - ``make cases`` (outside CI)
+   * - 33
+     - When the logic runs ahead of the analog solver across a rejected step, an input that changes inside the
+       gap reaches the logic late, and only the Icarus shim's "time reversal" line says so. In the tt runs the
+       gaps reached 36.5 ns, and no input fell inside one.
+     - medium
+     - The channel bench reads every gap from the log and fails if a COMP crossing or a host edge falls inside
+       it. Host edges sit at least 149 ns before a rising edge.
+     - the channel bench at every corner (``logic_ahead_rising``, ``logic_ahead_falling``)
+   * - 34
+     - The bench's CLK is now a digital source with ideal edges that feeds the logic straight, where the
+       specification asks that benches feed clocks through a real source impedance with real edges.
+     - medium
+     - Kept, and recorded here. CLK feeds only the logic and its clock tree, which the flow builds and times;
+       the analog block that takes a clock (the comparator) gets it from the logic's gate through a kit clock
+       buffer with real edges. An analog CLK with its kit buffers cost about 46 time points a period and
+       would undo most of the saving. The clock tree's current is in the flow's logic power.
+     - ``comparator`` at every corner, ``flow`` (power)
+   * - 35
+     - Yosys maps each clock gate to a latch and an AND gate, which the clock tree may skew into a runt pulse on
+       ``cmp_clk`` when the enable rises. By case analysis the runt comes before an edge whose COMP is not read.
+     - medium
+     - Not mended. Instantiating the kit's gate cell failed in the flow's SystemVerilog front end, which does not
+       see Liberty cells as modules. The SDC times COMP from the falling clock edge.
+     - ``flow`` (slack, gate-level logic bench)
+   * - 36
+     - The plan's port table and a bench comment still said that the code loads on the DAC_LOAD edge and that
+       one reset edge without a load clears it; the model's DAC schedule took the code at once.
+     - low
+     - The datasheet's port table gives the two-edge latency, and the model's logic follows the synchronizer.
+     - the model's tests, doc/datasheet.md

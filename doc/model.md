@@ -52,6 +52,20 @@ The model follows the transistors' COMP from release until conversion 3 closes, 
 We do it this way because the start-up is not modelled, and the rising run saturates the integrator near 0.04 V after release.
 The model's logic is also run on the transistors' COMP alone, and `logic_replay_counts` shows whether it gives the transistors' counts.
 
+On the circuit with the comparator's clock gate and the reset synchronizer (`signoff sim signoff/swelta.toml model --corner tt` at 632be6d, model against schematic blocks with the extracted DAC):
+
+| Conversion | Transistors N_ref/N_tot | Model N_ref/N_tot |
+|---|---|---|
+| Rising, 4 | 101/506 | 100/509 |
+| Rising, 5 | 100/501 | 99/499 |
+| Falling, 4 | -101/502 | -100/503 |
+| Falling, 5 | -100/501 | -99/499 |
+
+`error_counts` is 3, so model_agreement is missed (listed in signoff/pending), and `logic_replay_counts` is 0.
+The model closes the rising ramp's conversion 4 three clocks after the transistors.
+
+On the circuit before the clock gate the counts were these:
+
 | Conversion | Transistors N_ref/N_tot | Model N_ref/N_tot |
 |---|---|---|
 | Rising, 4 | 94/485 | 92/486 |
@@ -59,9 +73,9 @@ The model's logic is also run on the transistors' COMP alone, and `logic_replay_
 | Falling, 4 | -100/501 | -99/502 |
 | Falling, 5 | -100/501 | -100/500 |
 
-`error_counts` is 2 against the specification's 2 (model against schematic blocks with the extracted DAC, `signoff sim signoff/swelta.toml model --corner tt` at 4eeecc0), and `logic_replay_counts` is 0.
+There `error_counts` was 2 against the specification's 2 (model against schematic blocks with the extracted DAC, `signoff sim signoff/swelta.toml model --corner tt` at 4eeecc0), and `logic_replay_counts` is 0.
 The same counts came from the stored channel run of `.ci/run` at 2678599.
-The row is met with no margin.
+That run met the row with no margin.
 The rising run's transistors integrate about 0.8 nA more than the model while the reference is off (3% on the slope of VOUT), and the falling run about 0.4 nA.
 We have not found the cause. One candidate is the comparator's kickback into VCM, which the model leaves out, because VCM sits on 30 pF behind a pseudo-resistor and C_dl turns any drift of WE into current.
 
