@@ -30,8 +30,8 @@ The unit that switches is steered between WE and a DUMP node that a buffer holds
 | IBIAS | analog in | 1 uA sunk by the channel from a source of at least 10 GOhm |
 | CLK | digital in | 5 MHz; it clocks the logic only |
 | RST_N | digital in | low: integrator shorted, logic cleared, VALID low. The logic leaves reset on the third rising CLK edge after RST_N rises |
-| DAC_CODE[3:0], DAC_SIGN | digital in | number of units to cancel (0 to 15) and their polarity; DAC_SIGN = 1 sinks current from WE |
-| DAC_LOAD | digital in | the code and sign are taken two CLK edges after an edge where DAC_LOAD is high, in reset too |
+| DAC_CODE[3:0], DAC_SIGN | digital in | number of units to cancel (0 to 15) and their polarity; DAC_SIGN = 1 sinks current from WE. Held from the edge before DAC_LOAD rises until two edges after it falls |
+| DAC_LOAD | digital in | sampled on each rising CLK edge, in reset too; the code and sign on the bus are taken two edges after the sampling edge |
 | TEST_MODE | digital in | the code selects one unit alone (code k turns on unit k of the polarity DAC_SIGN names; code 0 turns on unit 1 of both polarities) |
 | COUNT_REF[9:0], COUNT_TOT[9:0] | digital out | N_ref (magnitude) and N_tot of the last conversion |
 | NEGATIVE | digital out | the reference of the last conversion was the source, so the input was negative |
@@ -57,7 +57,7 @@ The outputs change on the rising CLK edge and are stable for the whole clock per
 ### Reset and code loading
 
 Hold RST_N low while the supply and the bias settle, and give at least a few clock edges in reset.
-Load the DAC code for the start of the scan during reset: set DAC_CODE and DAC_SIGN and hold DAC_LOAD high for at least one rising CLK edge.
+Load the DAC code for the start of the scan during reset: set DAC_CODE and DAC_SIGN, hold DAC_LOAD high for at least one rising CLK edge, and keep the bus until two edges after DAC_LOAD falls.
 A code loaded in reset is kept through the release even when DAC_LOAD falls together with RST_N, because DAC_LOAD passes through the same two synchronizer stages as the release.
 The clock may be stopped in reset, as long as it runs for the load.
 Start the triangle at RST_N's release.
@@ -67,7 +67,7 @@ The first three conversions after reset carry the electrode's start-up lag and a
 
 During the sweep the double-layer current is close to 400 nA (1 nF at 400 V/s), so the host keeps code 5 on the polarity of the sweep.
 At each turnaround of the triangle the background reverses through the electrode's 10 us time constant, and the host steps the code by one unit at each half-unit crossing of that exponential (about 0.5, 1.6, 2.9, 4.3, 6, 8, 10.5, 14, 19 and 30 us after the corner), which keeps the residual within range.
-A code change is taken at the clock edge two edges after the DAC_LOAD edge; at most 20 fC enters WE at any code or polarity change.
+A code change reaches the DAC two edges after the edge that samples DAC_LOAD (400 ns), and at most 20 fC enters WE at any code or polarity change.
 
 ### Reading a conversion
 
@@ -84,6 +84,14 @@ When OVERRANGE is high, the residual exceeded the range for the whole frame, and
 
 With the electrode open and TEST_MODE high, the DAC code turns on one unit alone, and the converter measures it.
 Reading each unit of each polarity with one-hot codes, and code 0 with one unit of each polarity together, gives every unit current and the two references' difference in counts.
-The model's calibration uses these readings (see the model section below).
+The model's calibration uses these readings, as the model section below describes.
+
+## Model
+
+A Python model of the channel (swelta/model/, described in doc/model.md) takes every unit current, both references, the OTA's transconductance and gain, the comparator's offset and delay and the front end's noise spectra from block simulations at the same corner.
+It replays a whole voltammetry cycle with the host's DAC schedule and faradic peaks near the redox potentials, and reconstructs each VALID conversion as the DAC's share plus 200 nA × N_ref / N_tot.
+In test mode it reads every unit and both references from counts, as a tester would, and calibrates them.
+
+![One voltammetry cycle from the model at tt: applied and reconstructed current, and the error of each conversion](model_cycle.png)
 
 ## Results
