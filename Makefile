@@ -91,3 +91,15 @@ model-records: model-parameters
 # the datasheet's cycle picture from the tt cycle table (matplotlib in build/venv)
 model-png:
 	$(GDS_PYTHON) scripts/model_cycle_png.py $(MODEL_RECORDS)/tt/model_cycle.csv --out doc/model_cycle.png
+
+# datasheet plots from the run folder of a sign-off (matplotlib in build/venv)
+RUN ?= build/signoff/swelta/spec
+LABEL ?= $(RUN)
+
+.PHONY: plots
+
+plots:
+	$(GDS_PYTHON) scripts/plot_channel.py $(RUN)/channel/$(CORNER)/waveform_rising.txt --run "$(LABEL), $(CORNER)"
+	$(GDS_PYTHON) scripts/plot_noise.py $(RUN)/noise/$(CORNER) --run "$(LABEL), $(CORNER)"
+	$(GDS_PYTHON) scripts/plot_dnl.py $(wildcard $(RUN)/dnl/*/dnl_transfer.txt) --run "$(LABEL)"
+	$(GDS_PYTHON) scripts/plot_loop_gain.py $(RUN)/ota_loop/$(CORNER)/loop_gain.txt --run "$(LABEL), $(CORNER)"

@@ -133,6 +133,7 @@ let d_e = 2 * ({$injected}.v1_e * i(vprobe_e) - {$injected}.i1_e * v(inn_e)) + {
 let t_e = -d_e / (1 + d_e)
 let tmag_e = mag(t_e)
 let tph_e = cph(t_e) * 180 / pi
+wrdata loop_gain.txt tmag tph tmag_e tph_e
 
 * unity_gain_hz is where the integrator loop gain crosses 1
 meas ac unity_gain_hz when tmag=1 fall=last
