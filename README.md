@@ -54,12 +54,13 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OP
 | Command | What it does | Time (8 cores) |
 |---|---|---|
 | `make layout` | draws the DAC into `build/gds/dac.gds` with `layout/dac.py` | a few seconds |
-| `make channel` | the channel bench at tt, both ramp polarities, printing the converted residual | 24 CPU minutes in two parallel runs (tt, `signoff sim` at 48a2b48) |
+| `make channel` | the channel bench at tt, both ramp polarities, printing the converted residual | 28 CPU minutes in two parallel runs (tt, `.ci/run` at 7e0c923) |
 | `make bench BENCH=comparator CORNER=ff_hot` | one bench at one corner | seconds (comparator, ota_loop, dump_loop, noise) to 10 minutes (charge) |
-| `make test` | unit tests, then `signoff run` of `signoff/swelta.toml`, `signoff/dac.toml` and `signoff/ota_crossings.toml`, whole | 42.5 minutes, 226 CPU minutes (the channel bench 199 of them), `.ci/run` at 2678599 |
+| `make test` | unit tests, then `signoff run` of `signoff/swelta.toml`, `signoff/dac.toml` and `signoff/ota_crossings.toml`, whole | 30.6 minutes, 151 CPU minutes (the channel bench 82 and the model bench 29 of them), `.ci/run` at 7e0c923 |
 | `make flow` | the control logic through the OpenROAD flow, with its slack, routing, gate-level bench and power (doc/control_logic.md) | 3 CPU minutes on two threads (7eed501) |
-| `make model` | the model bench at tt: block runs, the channel run and the comparison, then the cycle | about 25 CPU minutes, nearly all in the channel run (632be6d) |
+| `make model` | the model bench at tt: block runs, the channel run and the comparison, then the cycle | 28.5 CPU minutes, nearly all in the channel run (tt, `.ci/run` at 7e0c923) |
 | `make model-records` | the cycle bench at each corner, then DAC linearity, long noise records and the calibration from the model (doc/model.md) | about 5 minutes |
+| `make plots RUN=build/signoff/swelta/spec LABEL=...` | the datasheet's plots of the conversion sequence, noise spectrum, DAC transfer and loop gain from a whole sign-off run (needs matplotlib in `build/venv`) | seconds |
 | `make layout-png` | the picture of the drawn DAC in `doc/dac_layout.png` | seconds |
 
 Other targets: `make gmid` regenerates the gm/ID tables in `tables/gmid` from ngspice, `make crossings` runs the crossing benches (most of their time goes to the charge bench), and `make cases` runs the three extra channel cases (5 nA input, DAC code step, residual step) at tt (doc/channel_cases.md).
@@ -77,4 +78,4 @@ Other targets: `make gmid` regenerates the gm/ID tables in `tables/gmid` from ng
 | `swelta/` | measurement code (conversion read-back, noise weighting, comparator decisions, event comparison), and the channel model in `swelta/model/` |
 | `scripts/` | gm/ID table generator, DNL evaluation |
 | `signoff/` | sign-off configurations (`swelta.toml`, and `dac.toml` for the drawn DAC), the locked limits and the pending list |
-| `doc/` | design review table, simulation time, notes on design failures |
+| `doc/` | the datasheet, design review table, simulation time, model, logic, notes on design failures |

@@ -57,6 +57,9 @@ With the clock gated, the 78 us before the clock returns hold 3,603 time points 
 
 | Run | Corner | Circuit | CPU minutes (both polarities) | Machine |
 |---|---|---|---|---|
+| `.ci/run` on a clean clone, commit 7e0c923 (gated comparator) | tt | extracted DAC, other blocks schematic | 27.7 | 8 cores, the whole CI at once |
+| the same | ss_cold | the same | 33.5 | the same |
+| the same | ff_hot | the same | 20.5 | the same |
 | `.ci/run` on a clean clone, commit 2678599 (OTA of e39627a) | tt | extracted DAC, other blocks schematic | 70.8 | 8 cores, the whole CI at once |
 | the same | ss_cold | the same | 61.6 | the same |
 | the same | ff_hot | the same | 67.0 | the same |
@@ -69,6 +72,9 @@ With the clock gated, the 78 us before the clock returns hold 3,603 time points 
 
 The extracted DAC costs no more than its schematic did: after reset both ran at about 10 us of simulated time a CPU minute at tt.
 CPU time on a loaded machine runs high, because the cores are shared with hyper-threads, so these figures are upper bounds for an idle machine.
+
+The `.ci/run` at 7e0c923 took 30.6 minutes of wall time and 151 CPU minutes (user and system), of which the channel bench took 81.7 and the model bench's own channel run at tt 28.5.
+On a 2-core machine that is about 76 minutes, inside CI's 120, but still above the 100 to 120 CPU minutes aimed at, so `ci_time` stays listed.
 
 The `.ci/run` at 2678599 took 42.5 minutes of wall time and 226 CPU minutes (user and system), of which the channel bench took 199, with no other runs on the machine.
 At 31 to 35 CPU minutes a polarity the bench is still about twice the 15 aimed at, CI is past its 30 minutes and 100 CPU minutes, and a 2-core machine would need about 115 minutes, too close to CI's 120.

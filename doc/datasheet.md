@@ -95,3 +95,45 @@ In test mode it reads every unit and both references from counts, as a tester wo
 ![One voltammetry cycle from the model at tt: applied and reconstructed current, and the error of each conversion](model_cycle.png)
 
 ## Results
+
+Every figure below comes from the whole `signoff run` of `.ci/run` at commit 7e0c923 on a clean clone, except where the table names another run.
+In the main configuration the DAC is simulated from its extracted layout (capacitance only) and every other block from its schematic with estimated wire loads; the logic runs in Icarus through d_cosim.
+Noise is a .noise estimate, because ngspice has no periodic noise analysis.
+
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| Converted residual, 40 nA after 400 nA subtraction, two frames, rising and falling ramp (nA) | 37 to 43 | 39.92, -40.08 | 39.39, -40.20 | 39.76, -39.48 | `channel`, extracted DAC |
+| Supply current of the transistor blocks, two-frame average (uA) | | 21.20 | 21.08 | 22.14 | `channel`, extracted DAC |
+| Supply current of the control logic at 5 MHz, routed netlist, logic bench VCD (uA) | | 6.05 (10.88 uW) | | | `flow`, tt Liberty |
+| Total supply current of the channel (uA) | at most 40 (tt) | 27.25 | | | sum of the two rows above |
+| Input-referred noise per conversion, quantization excluded (pA rms) | at most 250 (stretch 120) | 102.5 | 98.4 | 109.2 | `noise`, .noise estimate |
+| DAC DNL before trim, worst of 30 mismatch samples (LSB) | at most 0.5 | 0.049 | | | `dnl`, extracted DAC |
+| Charge into WE at a code or polarity change (fC) | at most 20 | 4.02 | 2.67 | 5.79 | `charge`, extracted DAC |
+| The same, the drawn DAC's own configuration (fC) | at most 20 | 3.84 | 2.79 | 5.68 | `signoff/dac.toml`, extracted DAC |
+| Integrator OTA phase margin, electrode open (degrees) | at least 60 | 66.0 | 67.3 | 64.7 | `ota_loop` |
+| Integrator OTA gm (uS), gain at VCM - 0.6 V and VCM + 0.6 V (dB) | 200, 60 | 229.8; 80.7, 73.1 | 244.8; 80.2, 68.6 | 209.6; 79.1, 74.8 | `ota_loop` |
+| Dump buffer phase margin with its load (degrees) | at least 60 | 65.9 | 65.0 | 67.2 | `dump_loop` |
+| Wrong comparator decisions; narrowest margin to the sampling edge (ns) | 0; at least 5 | 0; 93.1 | 0; 80.7 | 0; 95.3 | `comparator`, gated clock |
+| Model against transistors, conversions 4 and 5 of both ramps (counts) | at most 2 (tt) | 3 (missed) | | | `model` |
+| Largest conversion error over a voltammetry cycle, noise excluded, before calibration (nA) | at most 1.5 | 0.72 | 0.76 | 0.69 | `model_cycle`, model |
+| The same with noise, and after calibration (nA) | | 0.85, 0.75 | 1.15, 0.76 | 1.03, 0.68 | `model_cycle`, model |
+| Five DAC units, 3-sigma bound of 30 samples, sink and source (nA) | at most 2 | 3.14, 11.52 (missed) | | | `mismatch`, extracted DAC |
+| References, 3-sigma bound of 30 samples, sink and source (%) | at most 1 | 1.09, 3.38 (missed) | | | `mismatch` |
+| Logic bench failures and unknown outputs after reset, RTL and routed netlist | 0 | 0, 0; 0, 0 | | | `logic`, `flow` |
+| Logic setup and hold slack at slow and fast Liberty corners, 5% derate (ns); routing violations | at least 0; 0 | 77.26, 0.118; 0 | | | `flow` |
+| DAC layout: KLayout and Magic DRC, netgen LVS | clean, match | clean, match | | | `signoff/dac.toml` |
+
+The total supply current adds the flow's figure for the logic to the transistors' figure at tt.
+The mismatch rows and the model's agreement are the rows not met.
+The first-cut DAC units give a 3-sigma spread of 11.5 nA on five source units, which the residual takes one for one, and units that met these rows cost either three times the channel's simulation time or the reference source's start-up time (doc/notes/dac-unit-mismatch.md).
+Every open item and its reason is listed in `signoff/pending`.
+
+![The conversion sequence of the channel bench at tt, rising ramp: the integrator output, WE, the reference firings and VALID from the fourth conversion](channel_conversions.png)
+
+![The input-referred noise density of the front end and the comparator, and the same densities with the frame-average weighting that gives the figure per conversion](noise_spectrum.png)
+
+![The DAC's transfer over the 31 codes and its DNL, 30 mismatch samples at tt](dac_dnl.png)
+
+![The integrator's loop gain, magnitude and phase, with the phase margin marked](loop_gain.png)
+
+![The drawn DAC](dac_layout.png)
