@@ -28,10 +28,9 @@ MINUTES = 120
 
 # Conversion k closes in frame k - 1 after reset, on the turn-off of the firing that started at
 # its clock 0, and VALID rises first at conversion FIRST_VALID.
-# Reset ends at 80.05 us; the synchronizer's two edges follow, and clock 0 is the third edge.
-T_RESET = 80.05e-6
+# The synchronizer's two edges follow the end of reset, and clock 0 is the third edge.
 SYNCHRONIZER_EDGES = 2
-CLOCK_ZERO = (channel.RUN_START + (math.floor((T_RESET - channel.RUN_START) / channel.PERIOD) + 1
+CLOCK_ZERO = (channel.RUN_START + (math.floor((channel.T_RESET - channel.RUN_START) / channel.PERIOD) + 1
                                    + SYNCHRONIZER_EDGES) * channel.PERIOD + 1e-9)
 FRAME = 100e-6
 FIRST_FRAME = CLOCK_ZERO + (FIRST_VALID - 1) * FRAME

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 from swelta.comparator import crossings  # noqa: E402
 from swelta.events import read_channel_waveform  # noqa: E402
 from swelta.conversion import (MeasurementError, bus_value, flag_value, parse_figures,  # noqa: E402
-                               residual_na, worst_against)
+                               reset_time, residual_na, worst_against)
 
 EXPECTED_NA = 40.0
 PINS = [f"count_ref{bit}" for bit in range(10)] + [f"count_tot{bit}" for bit in range(10)] + ["negative", "overrange"]
@@ -103,7 +103,8 @@ def simulate(deck, seconds):
 
 
 # host input edges of the channel deck: DAC_LOAD, RST_N, the end of DAC_LOAD
-HOST_EDGES = [10e-6, 80.05e-6, 81.05e-6]
+T_RESET = reset_time((ROOT / "benches" / "channel.sp").read_text())
+HOST_EDGES = [10e-6, T_RESET, T_RESET + 1e-6]
 GAP = re.compile(r"XSPICE time is behind vtime:\s*XSPICE\s+(\S+)\s+Cosim\s+(\S+)")
 
 

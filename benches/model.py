@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import channel  # noqa: E402
 import model_blocks  # noqa: E402
 from swelta.comparator import BadWaveform  # noqa: E402
-from swelta.conversion import MeasurementError, parse_figures  # noqa: E402
+from swelta.conversion import MeasurementError, parse_figures, reset_time  # noqa: E402
 from swelta.events import read_channel_waveform  # noqa: E402
 from swelta.model import agreement, calibration, cycle, parameters  # noqa: E402
 from swelta.model.noise import Noise  # noqa: E402
@@ -58,7 +58,7 @@ def compare(model, folder, logs, vdd):
         transistors = channel.conversions(parse_figures(logs[name], channel.FIGURES), vdd)
         time_points, columns = read_channel_waveform(folder / f"waveform_{name}.txt")
         deck = (folder / f"channel_{name}.sp").read_text()
-        bench = agreement.Bench(polarity, polarity * channel.EXPECTED_NA, agreement.bench_times(deck), vdd)
+        bench = agreement.Bench(polarity, polarity * channel.EXPECTED_NA, reset_time(deck), vdd)
         ours, replayed = agreement.replay(model, bench, time_points, columns)
         for number, (mine, theirs) in enumerate(zip(ours, transistors), agreement.COMPARED[0]):
             print(f"model_ref_{name}_{number} = {mine.signed_ref}")

@@ -4,7 +4,7 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from swelta.comparator import BadWaveform, crossings, read_waveform, value_at
+from swelta.comparator import BadWaveform, decisions, edges, read_waveform
 from swelta.conversion import MeasurementError
 from swelta.model.parameters import FORMAT, check
 from swelta.noise import SpectrumError, read_spectrum
@@ -78,24 +78,16 @@ def slow_ramp(body):
 def comparator_offset(path, vdd):
     """Threshold (mV, VOUT against VCM), the band where decisions change (mV) and the slowest decision (ns)."""
     time, clock, comp, vout, vcm, sample_clock = read_waveform(path)
-    half = vdd / 2
-    falling = [edge for edge in crossings(time, clock, half, -1) if edge > 3e-6]
-    rising = [edge for edge in crossings(time, sample_clock, half, +1) if edge > 3e-6]
-    transitions = crossings(time, comp, half)
+    falling, rising, transitions = edges(time, clock, comp, vdd, sample_clock)
     flips = []
     delay = 0.0
     previous = None
-    for decision in falling:
-        sample = next((edge for edge in rising if edge > decision), None)
-        if sample is None:
-            break
-        difference = value_at(time, vout, decision) - value_at(time, vcm, decision)
-        high = value_at(time, comp, sample) > half
+    for _, below, high, moved in decisions(time, comp, vout, vcm, vdd, falling, rising, transitions):
+        difference = -below
         if previous is not None and high != previous[1]:
             flips.append((previous[0] + difference) / 2)
-        moves = [edge for edge in transitions if decision < edge < sample]
-        if moves:
-            delay = max(delay, moves[-1] - decision)
+        if moved is not None:
+            delay = max(delay, moved)
         previous = (difference, high)
     # Near the threshold the latch's memory of its last decision makes it change its mind
     # several times within a few tenths of a millivolt, so the offset is the middle of them all.

@@ -76,17 +76,34 @@ def value_at(time, values, instant):
     return values[low] + share * (values[high] - values[low])
 
 
+def edges(time, clock, comp, vdd, sample_clock=None):
+    """Decision edges (falling, gated clock), sampling edges (rising, ungated clock) and COMP's transitions after START."""
+    half = vdd / 2
+    sample_clock = clock if sample_clock is None else sample_clock
+    rising = [edge for edge in crossings(time, sample_clock, half, +1) if edge > START]
+    falling = [edge for edge in crossings(time, clock, half, -1) if edge > START]
+    transitions = [edge for edge in crossings(time, comp, half) if edge > START]
+    return falling, rising, transitions
+
+
+def decisions(time, comp, vout, vcm, vdd, falling, rising, transitions):
+    """Each decision as (its edge, VCM - VOUT there, COMP high at the next sampling edge, its delay or None)."""
+    for decision in falling:
+        sample = next((edge for edge in rising if edge > decision), None)
+        if sample is None:
+            return
+        moves = [edge for edge in transitions if decision < edge < sample]
+        yield (decision, value_at(time, vcm, decision) - value_at(time, vout, decision),
+               value_at(time, comp, sample) > vdd / 2, moves[-1] - decision if moves else None)
+
+
 def judge(time, clock, comp, vout, vcm, vdd, sample_clock=None):
     """Wrong decisions, judged decisions, worst decision delay and narrowest sampling margin (s).
 
     The latch decides at each falling edge of its gated clock and the logic samples COMP at the
     next rising edge of the ungated clock. COMP is high when the integrator output lies below VCM.
     """
-    half = vdd / 2
-    sample_clock = clock if sample_clock is None else sample_clock
-    rising = [edge for edge in crossings(time, sample_clock, half, +1) if edge > START]
-    falling = [edge for edge in crossings(time, clock, half, -1) if edge > START]
-    transitions = [edge for edge in crossings(time, comp, half) if edge > START]
+    falling, rising, transitions = edges(time, clock, comp, vdd, sample_clock)
     if len(falling) < 2 or not rising:
         raise BadWaveform("the clock has too few edges")
     if not transitions:
@@ -94,18 +111,12 @@ def judge(time, clock, comp, vout, vcm, vdd, sample_clock=None):
 
     wrong = judged = 0
     delay = 0.0
-    for decision in falling:
-        sample = next((edge for edge in rising if edge > decision), None)
-        if sample is None:
-            break
-        difference = value_at(time, vcm, decision) - value_at(time, vout, decision)
-        high = value_at(time, comp, sample) > half
+    for _, difference, high, moved in decisions(time, comp, vout, vcm, vdd, falling, rising, transitions):
         if abs(difference) >= DEAD_BAND:
             judged += 1
             wrong += high != (difference > 0)
-        moves = [edge for edge in transitions if decision < edge < sample]
-        if moves:
-            delay = max(delay, moves[-1] - decision)
+        if moved is not None:
+            delay = max(delay, moved)
     if not judged:
         raise BadWaveform("no decision lies outside the dead band")
 

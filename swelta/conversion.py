@@ -14,6 +14,14 @@ class MeasurementError(ValueError):
     pass
 
 
+def reset_time(deck_text):
+    """t_reset of the channel deck, in seconds."""
+    match = re.search(r"(?m)^\.param t_reset = ([\d.]+)u\s*$", deck_text)
+    if not match:
+        raise MeasurementError("the channel deck has no '.param t_reset = N u' line")
+    return float(match[1]) * 1e-6
+
+
 def parse_figures(text, required):
     """Figures printed as 'swelta NAME = VALUE'; every required one must be there and finite."""
     figures = {}

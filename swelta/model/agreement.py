@@ -1,5 +1,4 @@
 """The model against a transistor run of the channel bench, conversion by conversion."""
-import re
 from dataclasses import dataclass
 
 from swelta.comparator import crossings, value_at
@@ -22,14 +21,6 @@ class Bench:
     faradic_na: float
     t_reset: float
     vdd: float
-
-
-def bench_times(deck_text):
-    """t_reset of the channel deck, in seconds."""
-    match = re.search(r"(?m)^\.param t_reset = ([\d.]+)u\s*$", deck_text)
-    if not match:
-        raise AgreementError("the channel deck has no '.param t_reset = N u' line")
-    return float(match[1]) * 1e-6
 
 
 def edge_time(index):
