@@ -53,13 +53,13 @@ The clock tree is built from clkbuf_1 without dummy loads, and the gated subtree
 
 | Figure | Slow | Fast | Typical |
 |---|---|---|---|
-| Worst setup slack (ns) | 77.29 | 79.04 | |
-| Worst hold slack (ns) | 0.264 | 0.072 | |
+| Worst setup slack (ns) | 77.26 | 79.03 | |
+| Worst hold slack (ns) | 0.488 | 0.118 | |
 | Routing violations | 0 | | |
 | Logic bench on the routed netlist, failures and unknown outputs | 0, 0 | | |
-| Power at 5 MHz on the workload VCD (uW) | | | 13.18 |
-| Supply current at 1.8 V (uA) | | | 7.32 |
+| Power at 5 MHz on the workload VCD (uW) | | | 10.88 |
+| Supply current at 1.8 V (uA) | | | 6.05 |
 
-These figures come from `python3 flow/run.py` at commit 7eed501 (routed netlist, OpenRCX parasitics). The run took 3.0 CPU minutes. The channel's transistor blocks took 21.49 uA at tt in the README's table, so the channel would take about 28.8 uA with the logic, against 40 uA.
+These figures come from the flow bench of `.ci/run` at commit 7e0c923 (routed netlist, OpenRCX parasitics), which took 3.2 CPU minutes. At 7eed501, on the logic before the code bus was taken straight from the host, the same flow gave 13.18 uW. The channel's transistor blocks took 21.20 uA at tt in the same CI run (extracted DAC, other blocks schematic), so the channel takes 27.25 uA with the logic, against 40 uA.
 
 The flow's `make lvs` fails as installed, because KLayout cannot read the kit's CDL of conb_1 (a resistor with no value). The logic bench on the routed netlist stands in for it. That check covers the netlist that the flow wrote from its database, not the GDS.

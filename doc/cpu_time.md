@@ -7,14 +7,14 @@ It prints the CPU time of both together as `cpu_minutes`.
 
 Every clocked comparator period takes about 67 time points, most of them in the 10 ns after each edge of the comparator's clock, where the latch resets and decides.
 The comparator is clocked only in the period before an edge where the logic reads COMP, and CLK is a digital pin of the logic, so a period in which the comparator idles has no analog edge and takes about 3 time points (2 in most such periods, with the bench's 100 ns step limit).
-In the tt rising run from 80 us to 250 us, 412 periods were clocked and 431 idle; from conversion 3 on, a reference is on in about one period of five, so about a quarter of the periods are clocked.
+In a scratch run of the rising ramp at tt from 80 us to 250 us (logic of d2deeb7, before the reset synchronizer; extracted DAC, other blocks schematic), 412 periods were clocked and 431 idle; from conversion 3 on, a reference is on in about one period of five, so about a quarter of the periods are clocked.
 Matrix loading dominates, so the cost grows with the device count as much as with the time points.
 
 Before the clock gate every period took about 65 points, because the analog clock's edges and the kit buffers on CLK set breakpoints even when nothing else moved, and the bench took about three times as long.
 
 ## The bench on the gated comparator
 
-The events of the rising ramp at tt on the current circuit (comparator clock gate, reset synchronizer) were compared clock by clock from 79 us to 495 us, through conversion 5, with `python3 -m swelta.events`.
+The events of the rising ramp at tt on the circuit of commit 48a2b48 (comparator clock gate, reset synchronizer; extracted DAC, other blocks schematic) were compared clock by clock from 79 us to 495 us, through conversion 5, with `python3 -m swelta.events`.
 
 | Run | Settings | Events against the tight run | Conversions 4 and 5 | Time |
 |---|---|---|---|---|
@@ -23,9 +23,9 @@ The events of the rising ramp at tt on the current circuit (comparator clock gat
 | the bench's own | KLU, XSPICE truncation tolerance 3 | identical (20 events) | the same | about 15 minutes |
 
 The runs were single ngspice processes on a machine with four to six other runs; the times are wall minutes.
-The bench's own settings therefore keep every event of the tight run through both measured conversions, which they no longer did on the ungated circuit.
+The bench's own settings therefore keep every event of the tight run through both measured conversions, which they no longer did on the ungated circuit. Only this polarity and corner were compared with a tight run. The later change of the code bus leaves the channel bench's events alone, since its bus never moves.
 
-The channel bench (`signoff sim`, both polarities, extracted DAC) took these CPU minutes:
+The channel bench (`signoff sim` at 48a2b48, both polarities, extracted DAC, other blocks schematic) took these CPU minutes:
 
 | Corner | Gated comparator | Before |
 |---|---|---|
