@@ -1,16 +1,30 @@
 # swelta build and verification
 
+# Every target runs its Python from build/venv, which the first target that needs it makes.
+VENV := build/venv
+ifndef VENV_PYTHON
+VENV_PYTHON := $(shell command -v python3)
+endif
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
 PYTHON ?= python3
 CONFIG := signoff/swelta.toml
 CORNER ?= tt
 BENCH ?= channel
 RTL := rtl/control.sv rtl/control_cosim.sv
 
-GDS_PYTHON ?= $(if $(wildcard build/venv/bin/python),build/venv/bin/python,$(PYTHON))
+GDS_PYTHON ?= $(VENV)/bin/python
 
-.PHONY: all rtl gmid channel bench test unit signoff cases crossings logic-bench flow clean layout layout-png
+.PHONY: all venv rtl gmid channel bench test unit signoff cases crossings logic-bench flow clean layout layout-png mismatch-corners
 
 all: rtl
+
+venv: $(VENV)/ready
+
+$(VENV)/ready:
+	$(VENV_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check pytest numpy gdstk
+	touch $@
 
 rtl: build/rtl/control.vvp
 
@@ -21,13 +35,13 @@ build/rtl/control.vvp: $(RTL)
 gmid:
 	$(PYTHON) scripts/gmid.py
 
-channel: rtl
+channel: rtl layout
 	signoff sim $(CONFIG) channel --corner tt
 
-bench: rtl
+bench: rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-unit: rtl
+unit: venv rtl
 	$(PYTHON) -m pytest -q tests
 
 # The main configuration simulates the extracted DAC, so the GDS comes first.
@@ -48,11 +62,11 @@ logic-bench:
 	iverilog -g2012 -o build/logic/control_tb.vvp tb/control_tb.sv rtl/control.sv
 	vvp -n build/logic/control_tb.vvp
 
-flow:
+flow: venv
 	$(PYTHON) flow/run.py
 
 # always redrawn: it takes a second, and a patched copy must never keep an old GDS
-layout:
+layout: venv
 	$(GDS_PYTHON) layout/dac.py --out build/gds/dac.gds
 
 layout-png: layout
@@ -60,6 +74,11 @@ layout-png: layout
 
 clean:
 	rm -rf build
+
+# outside CI: the mismatch bench's 30 samples at the two outer corners, DAC extracted
+mismatch-corners: rtl layout
+	mkdir -p build
+	signoff sim $(CONFIG) mismatch --corner ss_cold,ff_hot --out build/signoff/mismatch_corners | tee build/mismatch_corners.log
 
 # model records outside CI: block runs and the cycle at each corner, kept apart because
 # every signoff sim empties its run folder

@@ -105,7 +105,9 @@ xdeint we dump deint_sink deint_source vbn vbnc vbp vbpc vdd 0 deint
 .control
 set num_threads=1
 save vwe#branch vdd#branch v(dump) v(vcm)
-tran 1n 38.7u
+* The step is held to 10 ns between the edges. Against a run held to 1 ns every charge
+* moved by less than 0.1 fC at tt, ss_cold and ff_hot, and the run takes a tenth of the time.
+tran 1n 38.7u 0 10n
 
 * charge beyond the ideal step: old current until the command edge, new current after it
 * The integral runs 1.4 us past a small change and 2.5 us past a large one, where the current

@@ -22,12 +22,17 @@ xcf2 we vout sky130_fd_pr__cap_mim_m3_1 w=35.25 l=35.25
 xcf3 we vout sky130_fd_pr__cap_mim_m3_1 w=35.25 l=35.25
 xcf4 we vout sky130_fd_pr__cap_mim_m3_1 w=35.25 l=35.25
 
-* start-up reset switch
-* The DAC's 400 nA flows through this switch during reset, and every millivolt that it drops
-* leaves 1 pC on the electrode at release, so both devices are low-threshold and wide enough
-* for well under 1 kOhm at mid-supply at ss_cold. Open, both see 0.9 V of reverse gate drive.
-xmrn vout rst we vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmrp vout rst_core we vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* reset switches
+* During reset WE is tied to VCM, whatever the OTA's output does while its bias comes up, and the
+* OTA sits in unity feedback through a second switch. The DAC's 400 nA flows through the WE switch,
+* and every millivolt left on WE at release is 1 pC on the electrode, so that switch keeps the
+* low-threshold devices and VCM is held stiff during reset (cells/vcm.spice). The feedback switch
+* carries only the OTA's share and sees VOUT anywhere between the rails once open, where a
+* low-threshold device leaks up to 64 nA at ff_hot, so it is a small regular-threshold pair.
+xmwn we rst vcm vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ with xmwp 0.73 kOhm at mid-supply at ss_cold, 0.3 mV at 400 nA
+xmwp we rst_core vcm vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ open, WE and VCM stay 0.7 V inside both gates
+xmrn vout rst we vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few pA with VOUT at either rail at ff_hot
+xmrp vout rst_core we vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 31 kOhm at mid-supply at ss_cold; at W=1 and 2 the pair is 254 kOhm
 
 * comparator clock and reset buffers
 * The logic's clock gate drives the comparator through a kit clock buffer.

@@ -8,6 +8,7 @@ The changes that followed from them, and the other departures of the first circu
 The first whole channel was then reviewed from its cells, benches, logic, waveforms and a clean-clone CI run (rows 19 to 24).
 Three changes meant to make the channel bench cheaper were reviewed by a reviewer who had only the requirements, the plan and the list of changes (rows 25 to 29): VALID from the second conversion after reset, the kit buffers between the logic and the DAC's switch inputs removed, and the bench's RE ramp started before reset ends.
 The comparator's clock gate, CLK as a digital pin of the logic, and the reset synchronizer were reviewed the same way (rows 30 to 36).
+The channel of commit 870447b was reviewed again from its cells, benches and a clean-clone CI run; rows 37 to 39 are the findings on the DAC's source side and on the reset.
 
 .. list-table::
    :header-rows: 1
@@ -272,3 +273,32 @@ The comparator's clock gate, CLK as a digital pin of the logic, and the reset sy
      - low
      - The datasheet's port table gives the two-edge latency, and the model's logic follows the synchronizer.
      - the model's tests, doc/datasheet.md
+   * - 37
+     - Every unit steered through nfet_01v8 switches with VDD on the gate, so a source unit's switch had about
+       50 mV of overdrive at ss_cold. With WE and DUMP at VCM + 0.1 V the five source units lost 13.5 nA and
+       the reference source half its current.
+     - high
+     - The source units and the reference source steer through pfet_01v8 switches with half-width PMOS dummies
+       on the opposite phase. The switch's source is the cascode's drain, which rises until the switch passes
+       the unit, so its drive does not depend on where WE and DUMP sit. The sink side keeps its NMOS switches.
+     - ``headroom`` rows at every corner (WE and DUMP together, apart and alone at VCM +-0.15 V), and ``charge``
+       with the DAC extracted
+   * - 38
+     - Thirty mismatch samples at tt gave 3 sigma of 11.52 nA on the five source units, 3.14 nA on the five
+       sink units, 3.38 % on the reference source and 1.09 % on the reference sink, so a typical die met the
+       residual and a population did not.
+     - high
+     - Each 80 nA unit is one long stack (eight nfet_01v8 gates of 1/20, or ten pfet_01v8_lvt gates of 3/20),
+       the NMOS mirror and the PMOS diode that set the source side hold 20 units each, and the references are
+       two units and a half unit. The array was redrawn in the same common-centroid order.
+     - the four ``mismatch`` rows in CI (30 samples at tt, DAC extracted), and ``make mismatch-corners`` at
+       ss_cold and ff_hot (the note on DAC unit mismatch)
+   * - 39
+     - With the bias late, WE rose to 1.37 V with the supply and was still 0.22 V above VCM when reset ended,
+       and conversions 4 and 5 read OVERRANGE. With IBIAS from the start it was still 4 to 6.2 mV above VCM.
+     - medium
+     - In reset WE is tied to VCM by a switch of its own, VCM is held by a 4.5 kOhm reset divider, and the OTA
+       sits in unity feedback through a small regular-threshold switch, so WE no longer follows the OTA's
+       output while the bias comes up (the note on WE held at VCM).
+     - ``reset_we_settle`` and ``reset_leakage`` at every corner (``startup_reset``), with the late bias printed
+       as ``reset_we_settle_late_us``

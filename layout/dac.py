@@ -8,9 +8,9 @@ import gdstk
 
 # device sizes: width and length of one gate (um), gates in series
 SIZES = {
-    "sink_unit": (5.0, 20.0, 1),
+    "sink_unit": (1.0, 20.0, 8),
     "sink_cascode": (2.0, 1.0, 1),
-    "source_unit": (1.0, 20.0, 1),
+    "source_unit": (3.0, 20.0, 10),
     "source_cascode": (8.0, 4.0, 1),
     "inverter_n": (0.42, 0.15, 1),
     "inverter_p": (0.84, 0.15, 1),
@@ -43,16 +43,20 @@ def snap(value):
 
 
 class Canvas:
-    """Flat drawing into one cell, shifted and optionally mirrored in y."""
+    """Flat drawing into one cell, shifted and optionally mirrored in y (mirror) or x (flip)."""
 
-    def __init__(self, cell, x=0.0, y=0.0, mirror=False):
-        self.cell, self.x, self.y, self.mirror = cell, x, y, mirror
+    def __init__(self, cell, x=0.0, y=0.0, mirror=False, flip=False):
+        self.cell, self.x, self.y, self.mirror, self.flip = cell, x, y, mirror, flip
 
     def shifted(self, dx=0.0, dy=0.0):
-        return Canvas(self.cell, self.x + dx, self.y + (-dy if self.mirror else dy), self.mirror)
+        return Canvas(self.cell, self.x + (-dx if self.flip else dx), self.y + (-dy if self.mirror else dy),
+                      self.mirror, self.flip)
+
+    def flipped(self):
+        return Canvas(self.cell, self.x, self.y, self.mirror, not self.flip)
 
     def point(self, x, y):
-        return self.x + x, self.y + (-y if self.mirror else y)
+        return self.x + (-x if self.flip else x), self.y + (-y if self.mirror else y)
 
     def rect(self, layer, x0, y0, x1, y1):
         (a, b), (c, d) = self.point(x0, y0), self.point(x1, y1)
@@ -152,29 +156,31 @@ def tap_strip(cv, x0, x1, y0, rail_to=None):
 class Row:
     """Devices of one size side by side, each a stack of gates in series.
 
-    A stack of an even count folds into two columns: its source on top of the first, its
-    drain on top of the second, and the two bottoms bridged. Otherwise a device is one
-    column with its source at the bottom and its drain on top. Units share one gate poly
-    per level, with a contact in every gap and a met1 gate line across, and the lines of
-    all levels meet on met2 at the right end. Between two levels every gap holds a tap,
-    so no diff lies far from one. The dummy columns at both ends have poly of their own,
-    and every node of theirs is on the rail.
+    A device is one column with its source at the bottom and its drain on top, unless
+    `drains` is given. Then every stack folds into two columns of half its gates. A column
+    in `drains` has the drain on top, any other column has the source on top, on the rail,
+    and the caller bridges the two bottoms on met2. Units share one gate poly per level, with a
+    contact in every gap and a met1 gate line across, and the lines of all levels meet on
+    met2 at the right end. Between two levels every gap holds a tap, so no diff lies far
+    from one. The dummy columns at both ends have poly of their own, and every node of
+    theirs is on the rail.
     """
 
-    def __init__(self, cv, width, length, centres, y0, segments=1, top_tap=True, sources_on_rail=True):
+    def __init__(self, cv, width, length, columns, y0, segments=1, drains=None, top_tap=True,
+                 sources_on_rail=True):
         assert length >= 0.8, "the gate line runs between source and drain metal"
         self.cv, self.width, self.length = cv, width, length
-        self.sources_on_rail = sources_on_rail
-        self.fold = segments % 2 == 0
-        levels = segments // 2 if self.fold else segments
-        if self.fold:
-            quarter = (centres[1] - centres[0]) / 4
-            assert 2 * quarter >= width + GAP and top_tap
-            self.columns = [x + side * quarter for x in centres for side in (-1, 1)]
-            self.drains = self.columns[1::2]
+        self.columns = list(columns)
+        self.folded = drains is not None
+        if self.folded:
+            assert segments % 2 == 0 and top_tap
+            levels = segments // 2
+            self.drains = list(drains)
         else:
-            self.columns = list(centres)
-            self.drains = list(centres)
+            levels = segments
+            self.drains = list(columns)
+        self.rail_tops = [x for x in self.columns if x not in self.drains]
+        self.sources_on_rail = sources_on_rail and not self.folded
         pitch = self.columns[1] - self.columns[0] if len(self.columns) > 1 else width + GAP
         self.dummies = (self.columns[0] - pitch, self.columns[-1] + pitch)
         self.tap_bottom = y0
@@ -218,11 +224,9 @@ class Row:
         # units
         for x in self.columns:
             self.device(x)
-        if self.fold:
-            for first, second in zip(self.columns[::2], self.columns[1::2]):
-                cv.rect("li1", first, self.source_y - 0.085, second, self.source_y + 0.085)
-                cv.rect("li1", first - w / 2 - 0.02, self.drain_y, first + w / 2 + 0.02, self.top_tap + TAP - 0.12)
-        elif self.sources_on_rail:
+        for x in self.rail_tops:
+            cv.rect("li1", x - w / 2 - 0.02, self.drain_y, x + w / 2 + 0.02, self.top_tap + TAP - 0.12)
+        if self.sources_on_rail:
             for x in self.columns:
                 cv.rect("li1", x - w / 2 - 0.02, self.tap_bottom + 0.12, x + w / 2 + 0.02, self.source_y)
         ends = [(x, self.drain_y) for x in self.drains]
@@ -299,36 +303,54 @@ class Row:
 
 # steering cell
 
-STEER_LEFT = -0.415 + 0.145     # from the slice centre
-STEER_RIGHT = 5.33 + 0.145
+STEER_LEFT = -0.47              # edges of either cell, wells included, from its origin
+STEER_RIGHT = 5.33
+STEER_SHIFT = 0.145             # NMOS cell origin from the slice centre
+STEER_AXIS = 1.615              # PMOS cell, flipped about this offset from the slice centre
 STEER_TAP = -0.95               # bottom of the p-tap strip, from the cell origin
 STEER_BAND = -0.27              # p-tap implant meets the n-channel implant
 STEER_TOP = 5.11
 STEER_VDD = 4.04
-STEER_WE = 4.25                 # we and dump leave on met1 from these heights
-STEER_DUMP = 0.05
+STEER_LEFT_LINE = 4.25          # the side lines leave on met1 from these heights
+STEER_RIGHT_LINE = 0.05
 
 
-def steer_cell(cv, slice_x, enable_net, reach):
+def steer_canvas(cv, slice_x, p_channel):
+    if p_channel:
+        return cv.shifted(slice_x + STEER_AXIS, 0).flipped()
+    return cv.shifted(slice_x + STEER_SHIFT, 0)
+
+
+def steer_span(p_channel):
+    """Left and right edge of a steering cell from its slice centre."""
+    if p_channel:
+        return STEER_AXIS - STEER_RIGHT, STEER_AXIS - STEER_LEFT
+    return STEER_SHIFT + STEER_LEFT, STEER_SHIFT + STEER_RIGHT
+
+
+def steer_cell(cv, slice_x, enable_net, reach, p_channel):
     """Switch pair with its dummies and the two inverters of one unit.
 
-    Vertical poly carries the gates. to_we crosses the WE switch and the dummies on the DUMP
-    side, to_dump the DUMP switch and the dummies on the WE side. Local x = 0 is the left
-    edge of the to_we column, and the steer node leaves on met2 at the slice centre. The we
-    and dump lines run on met1 up to `reach`.
+    Vertical poly carries the gates: to_we the left switch, to_dump the right one, and every
+    dummy the phase opposite to the switch it pairs with. Local x = 0 is the left edge of
+    the to_we column. The NMOS cell ties its left side to WE and its right side to DUMP.
+    The PMOS cell swaps the two, because its switches take the opposite phase, and is
+    flipped in x, so that its WE and DUMP lines land where the NMOS cell has them. The
+    lines run on met1 up to `reach`. Returns the x of the WE and DUMP lines and of the
+    steer node, which leaves on met2.
     """
     # placed by hand for these sizes
     assert (SIZES["switch"], SIZES["switch_dummy"]) == ((0.84, 0.15, 1), (0.42, 0.15, 1))
     assert (SIZES["inverter_n"], SIZES["inverter_p"]) == ((0.42, 0.15, 1), (0.84, 0.15, 1))
-    cv = cv.shifted(slice_x + 0.145, 0)
+    cv = steer_canvas(cv, slice_x, p_channel)
     a, b, e = 0.0, 1.1, 2.6
     left, middle, right = -0.23, 0.54, 0.21      # licon columns from the gate beside them
 
     # switch strips
-    cv.rect("diff", b - SIDE, 0.0, b + 0.15 + SIDE, 0.42)            # dump dummy
+    cv.rect("diff", b - SIDE, 0.0, b + 0.15 + SIDE, 0.42)            # right side's dummy
     cv.rect("diff", a - SIDE, 1.25, b + 0.15 + SIDE, 1.67)           # steer dummies
     cv.rect("diff", a - SIDE, 1.97, b + 0.15 + SIDE, 2.81)           # switch pair
-    cv.rect("diff", a - SIDE, 3.62, a + 0.15 + SIDE, 4.04)           # we dummy
+    cv.rect("diff", a - SIDE, 3.62, a + 0.15 + SIDE, 4.04)           # left side's dummy
     for column in (b + left, b + right):
         licons(cv, column, column + 0.17, 0.06, 0.36)
     for column in (a + left, a + middle, b + right):
@@ -368,21 +390,21 @@ def steer_cell(cv, slice_x, enable_net, reach):
     mcon(cv, -0.145, 1.085)
     via(cv, -0.145, 1.085)
 
-    # we
+    # left side
     cv.rect("li1", a - 0.23, 1.95, a - 0.06, 4.45)
     cv.rect("li1", a + 0.21, 3.60, a + 0.38, 4.45)
     cv.rect("li1", a - 0.23, 4.28, a + 0.38, 4.45)
     cv.square("mcon", a + 0.075, 4.365, 0.17)
-    cv.rect("met1", a + 0.075 - 0.16, STEER_WE, a + 0.075 + 0.16, reach)
+    cv.rect("met1", a + 0.075 - 0.16, STEER_LEFT_LINE, a + 0.075 + 0.16, reach)
 
-    # dump
+    # right side
     cv.rect("li1", b + 0.21, 1.95, b + 0.38, 2.83)
     cv.rect("li1", b - 0.23, -0.25, b - 0.06, 0.44)
     cv.rect("li1", b + 0.21, -0.25, b + 0.38, 0.44)
     cv.rect("li1", b - 0.23, -0.25, b + 0.38, -0.08)
     for y in (0.21, 2.39):
         cv.square("mcon", b + 0.295, y, 0.17)
-    cv.rect("met1", b + 0.295 - 0.16, STEER_DUMP, b + 0.295 + 0.16, reach)
+    cv.rect("met1", b + 0.295 - 0.16, STEER_RIGHT_LINE, b + 0.295 + 0.16, reach)
 
     # to_we, to_dump and the rails of the inverters
     cv.rect("li1", e - 0.23, 0.66, e - 0.06, 4.48)
@@ -400,18 +422,27 @@ def steer_cell(cv, slice_x, enable_net, reach):
     cv.square("mcon", e + 2.345, 4.04, 0.17)
     via(cv, e + 2.345, 4.04)
 
-    # implants and well
-    cv.rect("nsdm", a - 0.415, 2.935, a + 0.565, 4.165)
+    # implants and wells
+    if p_channel:
+        cv.rect("psdm", a - 0.415, STEER_BAND, b + 0.565, 4.165)
+        cv.rect("nsdm", e - 0.415, STEER_BAND, e + 1.665, 2.935)
+        cv.rect("nwell", a - 0.47, -0.18, b + 0.62, 4.64)
+        cv.rect("nwell", b + 0.62, 3.44, e - 0.47, 4.64)
+    else:
+        cv.rect("nsdm", a - 0.415, 2.935, a + 0.565, 4.165)
     cv.rect("psdm", e - 0.415, 3.495, e + 1.665, 4.585)
     cv.rect("nsdm", e + 2.015, 3.495, e + 2.675, 4.585)
     cv.rect("nwell", e - 0.47, 3.44, e + 2.73, 4.64)
-    return slice_x + 0.145 + a + 0.075, slice_x + 0.145 + b + 0.295
+
+    left_line, right_line = cv.point(a + 0.075, 0)[0], cv.point(b + 0.295, 0)[0]
+    lines = (right_line, left_line) if p_channel else (left_line, right_line)
+    return lines, cv.point(-0.145, 0)[0]
 
 
 # one polarity
 
 def half(cv, kind, pitch, spines):
-    """Unit row, drain tracks, cascode row and steering row of one polarity.
+    """Bridges, unit row, drain tracks, cascode row and steering row of one polarity.
 
     Local y grows from the unit row towards the middle of the array, where WE and DUMP run.
     """
@@ -422,11 +453,22 @@ def half(cv, kind, pitch, spines):
     device_layer, tap_layer = ("nsdm", "psdm") if n_channel else ("psdm", "nsdm")
     slices = [(k - (UNITS + 1) / 2) * pitch for k in range(1, UNITS + 1)]
 
-    # unit devices in common-centroid order: unit k at positions k - 1 and 2 UNITS - k
+    # unit stacks in common-centroid order: the halves of unit k at positions k - 1 and 2 UNITS - k,
+    # the first with the rail on top, the second with the drain
     columns = [(c - UNITS + 0.5) * pitch / 2 for c in range(2 * UNITS)]
     owner = [c + 1 if c < UNITS else 2 * UNITS - c for c in range(2 * UNITS)]
-    units = Row(cv, unit_w, unit_l, columns, 0.0, segments=series)
+    units = Row(cv, unit_w, unit_l, columns, 0.0, segments=series, drains=columns[UNITS:])
     units.draw("vbn" if n_channel else "vbp", rail)
+
+    # bridges between the halves, nested so that no riser crosses another bridge
+    bridge_y = [-0.45 - TRACK_PITCH * (UNITS - k) for k in range(1, UNITS + 1)]
+    for k in range(1, UNITS + 1):
+        y = bridge_y[k - 1]
+        ends = [x for x, unit in zip(columns, owner) if unit == k]
+        for x in ends:
+            cv.rect("met2", x - 0.15, y, x + 0.15, units.source_y)
+            via(cv, x, y)
+        cv.rect("met1", ends[0] - 0.16, y - 0.15, ends[-1] + 0.16, y + 0.15)
 
     # drain tracks
     track_y = [units.top + 0.45 + TRACK_PITCH * k for k in range(UNITS)]
@@ -435,7 +477,7 @@ def half(cv, kind, pitch, spines):
     cascodes.draw("vbnc" if n_channel else "vbpc", rail)
     for k in range(1, UNITS + 1):
         y = track_y[k - 1]
-        mine = [x for x, unit in zip(units.drains, owner) if unit == k]
+        mine = [x for x, unit in zip(units.drains, owner[UNITS:]) if unit == k]
         for x in mine:
             cv.rect("met2", x - 0.15, units.drain_y, x + 0.15, y)
             via(cv, x, y)
@@ -446,16 +488,22 @@ def half(cv, kind, pitch, spines):
         cv.rect("met1", low - 0.16, y - 0.15, high + 0.16, y + 0.15)
 
     # steering row
-    steer_tap = cascodes.diff_top + 0.6
+    # The tap sits 0.75 above the cascodes, so that the wells of the PMOS cascodes and of
+    # the PMOS switches keep their 1.27 apart.
+    steer_tap = cascodes.diff_top + 0.75
     origin = steer_tap - STEER_TAP
-    steer_x0 = slices[0] + STEER_LEFT - 0.3
-    steer_x1 = slices[-1] + STEER_RIGHT + 0.3
+    left, right = steer_span(not n_channel)
+    steer_x0 = slices[0] + left - 0.3
+    steer_x1 = slices[-1] + right + 0.3
     tap_strip(cv, steer_x0, steer_x1, steer_tap, spines["vss"])
     steer = cv.shifted(0, origin)
     lines = []
     for k, x in enumerate(slices, start=1):
-        lines.append(steer_cell(steer, x, f"{kind}{k}", STEER_TOP + 1.0))
-        cv.rect("met2", x - 0.15, cascodes.drain_y, x + 0.15, origin + 1.085)
+        pair, steer_x = steer_cell(steer, x, f"{kind}{k}", STEER_TOP + 1.0, not n_channel)
+        lines.append(pair)
+        if abs(steer_x - x) > GRID:
+            via(cv, steer_x, cascodes.drain_y)
+        cv.rect("met2", steer_x - 0.15, cascodes.drain_y, steer_x + 0.15, origin + 1.085)
     vdd_x = spines["vdd"] + SPINE / 2
     steer.rect("met2", steer_x0, STEER_VDD - 0.16, vdd_x + 0.16, STEER_VDD + 0.16)
     via(steer, vdd_x, STEER_VDD)
@@ -465,20 +513,21 @@ def half(cv, kind, pitch, spines):
     units.implants(device_layer, tap_layer, lvt=not n_channel)
     cascodes.implants(device_layer, tap_layer, lvt=not n_channel, above=band)
     cv.rect("psdm", steer_x0 - 0.125, band, steer_x1 + 0.125, origin + STEER_BAND)
-    steer.rect("nsdm", steer_x0 - 0.125, STEER_BAND, steer_x1 + 0.125, 2.935)
+    if n_channel:
+        steer.rect("nsdm", steer_x0 - 0.125, STEER_BAND, steer_x1 + 0.125, 2.935)
     if not n_channel:
         cv.rect("nwell", min(units.x0, cascodes.x0) - 0.18, -0.18,
                 max(units.x1, cascodes.x1) + 0.18, cascodes.diff_top + 0.18)
 
     extent = (min(units.x0, cascodes.x0, steer_x0), max(units.x1, cascodes.x1, steer_x1))
-    return {"lines": lines, "top": origin + STEER_TOP, "extent": extent}
+    return {"lines": lines, "top": origin + STEER_TOP, "bottom": bridge_y[0] - 0.16, "extent": extent}
 
 
 def slice_pitch():
-    needs = [STEER_RIGHT - STEER_LEFT + 0.6]
+    # neighbouring PMOS steering cells have wells on both facing sides
+    needs = [STEER_RIGHT - STEER_LEFT + 1.27]
     for kind in ("sink", "source"):
-        width, _, series = SIZES[f"{kind}_unit"]
-        needs.append((4 if series % 2 == 0 else 2) * (width + GAP))
+        needs.append(2 * (SIZES[f"{kind}_unit"][0] + GAP))
         needs.append(SIZES[f"{kind}_cascode"][0] + GAP)
     return math.ceil(max(needs) / 0.02) * 0.02
 
@@ -512,8 +561,8 @@ def draw():
             via(root, pair[index], y)
 
     # supply spines
-    bottom = -gap - sizes["sink"]["top"] - 0.2
-    top = gap + sizes["source"]["top"] + 0.2
+    bottom = -gap - sizes["sink"]["top"] + sizes["sink"]["bottom"] - 0.2
+    top = gap + sizes["source"]["top"] - sizes["source"]["bottom"] + 0.2
     root.rect("met1", x0 - SPINE, bottom, x0, top)
     root.rect("met1", x1, bottom, x1 + SPINE, top)
     root.label("met1", "vss", x0 - SPINE / 2, 0)

@@ -9,7 +9,7 @@ import klayout.lay as lay
 parser = argparse.ArgumentParser(description=__doc__)
 parser.add_argument("--gds", default="build/gds/dac.gds")
 parser.add_argument("--out", default="doc/dac_layout.png")
-parser.add_argument("--width", type=int, default=1400)
+parser.add_argument("--width", type=int, default=700)
 parser.add_argument("--box", type=float, nargs=4, metavar=("X0", "Y0", "X1", "Y1"),
                     help="window in um, default the whole cell")
 args = parser.parse_args()

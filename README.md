@@ -43,12 +43,14 @@ The DAC is drawn (`layout/dac.py`) and simulated from its extracted netlist (cap
 Rows that are not met, and parts that are not built yet, are listed in `signoff/pending` with their figures and reasons.
 Outside CI, each block's shortest bench was also run at the crossings of the supply, temperature and passive ranges (see "Crossing runs").
 At 900efbe the OTA missed two rows there; it was resized at e39627a and now meets every `ota_loop` row at the crossings and at the sign-off corners (doc/crossings.md).
-The mismatch rows of the project's own are the main open design item: the first-cut unit devices give a 3-sigma spread of 11.5 nA on five source units, which the residual would take one for one, and the stacked units that met those rows were not adopted (see the note on DAC unit mismatch).
+Each DAC unit is one long stack of gates, so that the five units that the residual takes one for one match to well within 2 nA on every die, and the source units steer through PMOS switches that keep their current wherever WE and DUMP sit.
+The start-up of the source side, at about 120 us against 70 us, is the main open design item (see the note on DAC unit mismatch).
 
 ## Using it
 
 The tools are the ones on a `chip` machine: ngspice 45 with d_cosim, Icarus Verilog, Magic, netgen and KLayout for the drawn DAC, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification.
-Python 3.11 or newer runs the measurement code; `.ci/run` makes a virtual environment in `build/venv` with pytest, NumPy and gdstk, because a system Python may refuse pip.
+Python 3.11 or newer runs the measurement code in a virtual environment, `build/venv`, with pytest, NumPy and gdstk, because a system Python may refuse pip.
+Every make target makes that environment, the RTL and the GDS that it needs, so `make channel` and `make test` work on a fresh clone.
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list.
 
 | Command | What it does | Time (8 cores) |
@@ -63,7 +65,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OP
 | `make plots RUN=build/signoff/swelta/spec LABEL=...` | the datasheet's plots of the conversion sequence, noise spectrum, DAC transfer and loop gain from a whole sign-off run (needs matplotlib in `build/venv`) | seconds |
 | `make layout-png` | the picture of the drawn DAC in `doc/dac_layout.png` | seconds |
 
-Other targets: `make gmid` regenerates the gm/ID tables in `tables/gmid` from ngspice, `make crossings` runs the crossing benches (most of their time goes to the charge bench), and `make cases` runs the three extra channel cases (5 nA input, DAC code step, residual step) at tt (doc/channel_cases.md).
+Other targets: `make mismatch-corners` runs the mismatch bench's 30 samples at ss_cold and ff_hot with the DAC extracted (recorded in the note on DAC unit mismatch), `make gmid` regenerates the gm/ID tables in `tables/gmid` from ngspice, `make crossings` runs the crossing benches (most of their time goes to the charge bench), and `make cases` runs the three extra channel cases (5 nA input, DAC code step, residual step) at tt (doc/channel_cases.md).
 
 ## Layout of the repository
 

@@ -111,6 +111,22 @@ The tight run stopped at 320 us, so conversions 4 and 5 were not compared, and t
 With the RE ramp running through reset, WE was still 4.8 mV above its final level when reset ended, because it settles from about 1.2 V after power-up with the electrode's 14.5 us time constant, and the reviewed analysis of the first firing after release (the design review's row 25) shows that conversion 2 would carry the transit charge of that short firing in any case.
 VALID therefore stays from the fourth conversion, and the triangle starts when reset ends, as the plan has it.
 
+## The charge benches
+
+The charge bench of the channel and the drawn DAC's own charge bench step every DAC code change and both references across 38.7 us of transient with gear integration and reltol 1e-5.
+With the step held to the 1 ns print step, each run of the array of stacked units took about 8 CPU minutes a corner, three times over in each configuration.
+Between the edges nothing moves but the settling tails, so the benches now hold the step to 10 ns there and keep the 1 ns print step.
+
+| Bench | Corner | Largest change of any charge against the 1 ns run (fC) | Worst charge, 10 ns and 1 ns (fC) | Time, 10 ns and 1 ns run |
+|---|---|---|---|---|
+| `dac_charge` (signoff/dac.toml) | tt | 0.027 | 5.553, 5.549 | 47 s, about 8 min (CPU) |
+| the same | ss_cold | 0.079 | 3.248, 3.327 | 44 s, about 8 min (CPU) |
+| the same | ff_hot | 0.026 | 7.855, 7.830 | 44 s, about 8 min (CPU) |
+| `charge` (signoff/swelta.toml) | ff_hot | 0.026 | 8.074, 8.052 | 48 s, 4.0 min (wall, one thread each) |
+
+The `dac_charge` rows are scratch copies of the decks of `signoff run signoff/dac.toml` with the drawn array of the matched units, run with sign-off's own start-up file; the `charge` row is two `signoff sim` runs at ff_hot on the same cells (DAC extracted, other blocks schematic).
+Every change stays below 0.1 fC against the 20 fC limit, so the 10 ns step was kept.
+
 ## Levers not yet taken
 
 - Fewer devices. The DAC and its bias hold half of the channel's transistors, and a unit device drawn as a stack of long gates multiplies them (see the note on DAC unit mismatch).

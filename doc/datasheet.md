@@ -18,8 +18,9 @@ Both crossings use the same threshold, so the comparator's and the OTA's offsets
 The comparator is a preamplifier with a clocked latch, an SR hold stage and a Schmitt output.
 It is clocked only in the periods that end at an edge where the logic reads COMP (clock 0, clock 250, and every clock while a reference is on), through a clock gate in the logic, so it idles in about three clock periods of four at 40 nA.
 
-Every current of the DAC and the references is a multiple of one 40 nA unit device on gate lines from the bias cell, which takes 1 uA at IBIAS, so the background that the DAC cancels and the reference that measures the residual keep their ratio at every corner.
-The unit that switches is steered between WE and a DUMP node that a buffer holds at VCM, so it never turns off.
+Every current of the DAC and the references is built from one 80 nA unit on gate lines from the bias cell, which takes 1 uA at IBIAS, so the background that the DAC cancels and the reference that measures the residual keep their ratio at every corner.
+A unit is one long stack of gates under a cascode (eight NMOS gates of 1/20, or ten low-threshold PMOS gates of 3/20), which keeps five units within 2 nA of their share at 3 sigma.
+The unit that switches is steered between WE and a DUMP node that a buffer holds at VCM, so it never turns off. Sink units steer through NMOS switches and source units through PMOS switches, so neither depends on how far WE and DUMP sit from the rails.
 
 ## Ports
 
@@ -29,7 +30,7 @@ The unit that switches is steered between WE and a DUMP node that a buffer holds
 | WE | analog | working electrode, held at VCM (VDD / 2) |
 | IBIAS | analog in | 1 uA sunk by the channel from a source of at least 10 GOhm |
 | CLK | digital in | 5 MHz; it clocks the logic only |
-| RST_N | digital in | low: integrator shorted, logic cleared, VALID low. The logic leaves reset on the third rising CLK edge after RST_N rises |
+| RST_N | digital in | low: WE tied to VCM, integrator shorted, logic cleared, VALID low; the supply takes about 0.2 mA more while RST_N is low. The logic leaves reset on the third rising CLK edge after RST_N rises |
 | DAC_CODE[3:0], DAC_SIGN | digital in | number of units to cancel (0 to 15) and their polarity; DAC_SIGN = 1 sinks current from WE. Held from the edge before DAC_LOAD rises until two edges after it falls |
 | DAC_LOAD | digital in | sampled on each rising CLK edge, in reset too; the code and sign on the bus are taken two edges after the sampling edge |
 | TEST_MODE | digital in | the code selects one unit alone (code k turns on unit k of the polarity DAC_SIGN names; code 0 turns on unit 1 of both polarities) |
@@ -56,7 +57,8 @@ The outputs change on the rising CLK edge and are stable for the whole clock per
 
 ### Reset and code loading
 
-Hold RST_N low while the supply and the bias settle, and give at least a few clock edges in reset.
+Hold RST_N low while the supply and the bias settle, for at least 170 us after IBIAS is valid, and give at least a few clock edges in reset.
+WE is held at VCM from power-up whatever the bias does, but the source units of the DAC take that long to come within 0.1 % of their current (the start-up bench at ff_hot, IBIAS ramped in after the supply); the sink units take 90 us.
 Load the DAC code for the start of the scan during reset: set DAC_CODE and DAC_SIGN, hold DAC_LOAD high for at least one rising CLK edge, and keep the bus until two edges after DAC_LOAD falls.
 A code loaded in reset is kept through the release even when DAC_LOAD falls together with RST_N, because DAC_LOAD passes through the same two synchronizer stages as the release.
 The clock may be stopped in reset, as long as it runs for the load.

@@ -159,8 +159,64 @@ The dnl bench gives at most 0.012 LSB against 0.5 LSB in 30 samples at each of t
 Attempt 3 therefore meets the five sink units, both references, charge, dnl, the MOSFET count and a clean drawn array, and misses three things.
 The five source units miss at every corner (at worst -3.35 nA at ss_cold), the reference source starts in 136.5 us against 70 us, and the source side loses its current with WE at VCM + 0.1 V at ss_cold, as every earlier version did.
 
+## Attempt 4: longer stacks, a 20-unit source chain and PMOS steering
+
+We grew the source chain as the attempt 3 estimate asked and went back to low-threshold PMOS units, whose lower VSG leaves room to cascode the NMOS mirror.
+Each 80 nA unit is one stack under its own cascode:
+
+| Unit | Stack | Cascode | Sigma of one unit at ss_cold | Gate voltage at ss_cold |
+|---|---|---|---|---|
+| NMOS | eight nfet_01v8 gates of 1/20 (L=160) | 2/1 | 0.22 % | VGS 0.93 V |
+| PMOS | ten pfet_01v8_lvt gates of 3/20 (L=200) | lvt 8/4 | 0.20 % | VSG 1.04 V |
+
+The sigmas come from a character deck of 16 single stacks in 30 mismatch samples at ss_cold, drain saturated (a scratch run that was not kept).
+In the same runs a W=2 standard-threshold PMOS stack of eight gates gave 0.18 % at a VSG of 1.50 V, which leaves no room for a cascoded mirror under VBP, and a half-width NMOS half unit moved by -5.6 % to +2.6 % against the unit over the corners.
+
+The parts that set the currents:
+
+| Part | Current at 1 uA | Built from |
+|---|---|---|
+| IBIAS diode | 1 uA | 12 units and one half unit, cascoded, unit drains about 0.5 V above VSS |
+| NMOS mirror into VBP | 1.6 uA | 20 units, cascode 40/1 |
+| PMOS diode | 1.6 uA | 20 units under a 160/4 lvt cascode, whose drain is VBP |
+| VBPC | 0.3 uA | a pfet_01v8 diode of 0.5/4 on two nfet_01v8 gates of 0.5/11 from VBN |
+| Reference sink | 200 nA | two units and an NMOS half unit (the unit at twice its length, 1.6 % wider) |
+| Reference source | 200 nA | two units and a PMOS half unit (half the width, 1.8 % narrower) |
+| OTA, comparator and dump bias sinks | 0.96, 0.48 and 0.48 uA at tt | stacks of four nfet_01v8 gates of 0.5/20, 12, 6 and 6 copies |
+
+The half units keep the ratio at tt only, and over the corners the reference means move by -0.37 % to +0.30 % (see below).
+The PMOS diode sits on its cascode, so VBP is one unit VSG below VDD (0.665 V at ss_cold, 1.041 V at ff_hot), which is high enough for the NMOS mirror's cascode, and VBPC, one regular-threshold VSG below VDD, leaves each PMOS unit 0.52 V (ss_cold) to 0.69 V (ff_hot) of VSD.
+
+The source units and the reference source now steer through pfet_01v8 switches of 0.84/0.15 with half-width PMOS dummies on the opposite phase, and the sink side keeps its NMOS switches.
+The headroom bench moves WE and DUMP by +-0.15 V from VCM, together, apart and one at a time, and the largest change of any five-unit sum or reference is 0.011 nA against 0.4 nA and 0.2 nA (`signoff sim` of `headroom` at each corner, schematic).
+
+The mismatch bench, 30 samples, DAC extracted, bias and reference schematic (`make mismatch-corners`, run `build/signoff/mismatch_corners`), gives these means and bounds of mean plus or minus 3 sigma:
+
+| Row | ss_cold | ff_hot | Limit |
+|---|---|---|---|
+| Five sink units (nA) | -0.10, -1.35 to 1.16 | +0.03, -1.10 to 1.16 | +-2 |
+| Five source units (nA) | -0.26, -1.54 to 1.01 | -0.10, -1.15 to 0.95 | +-2 |
+| Reference sink (%) | +0.17, -0.22 to 0.55 | +0.07, -0.28 to 0.42 | +-1 |
+| Reference source (%) | -0.37, -0.76 to 0.02 | +0.30, 0.00 to 0.60 | +-1 |
+
+The PMOS cascodes keep 0.28 to 0.31 V of VSD over all 30 samples at ss_cold.
+An earlier VBPC sink of a single 0.42/20 gate left three of 30 samples with only 0.09 V there, so it became two 0.5/11 gates.
+The tt figures come from CI (see the datasheet).
+
+The drawn array keeps its plan: one folded stack a unit in common-centroid order, the two halves of unit k at positions k-1 and 30-k of each row, a dummy stack at each end, and the PMOS steering cells mirrored so that their WE and DUMP lines land where the NMOS cells have them.
+It measures 162.0 by 250.2 um (40536 um2, against 24219 um2 in attempt 3) with 4725 fF of wiring capacitance, and `signoff run signoff/dac.toml` passes (DRC in Magic and KLayout, netgen LVS of 600 devices, the dummy-gate fault) with the charge row at 5.55 fC (tt), 3.33 fC (ss_cold) and 7.83 fC (ff_hot) against 20 fC (run `build/signoff/helper_dac`, before the charge benches took their 10 ns step).
+
+The channel holds 833 MOSFETs in its analog blocks on the schematic, against 574 at commit 870447b (600 in the DAC against 390), and 855 with the DAC extracted, whose row-end dummies add 22; the 35 kit cells add 140 more in both.
+The channel bench at tt on the schematic took 18.3 CPU minutes for both polarities with WE held at VCM through reset (the note on WE held at VCM), against 27.1 on the same cells without that change, and it read 39.92 and -40.00 nA at 22.08 uA.
+
+Start-up is what this attempt misses.
+The sink units and the reference sink leave their 0.1 % band by 57 to 62 us, but the source units and the reference source only at 118.7 us (tt), 112.1 us (ss_cold) and 129.6 us (ff_hot), against 70 us (`startup`, schematic).
+VBP carries about 22500 um2 of PMOS gate, and its 1.6 uA diode settles it with a time constant near 15 us.
+A stack's own gate charge over its transconductance sets that time constant, and it grows with the length that buys the matching, so more diode units bring it down only towards the unit's own value.
+A start-up pull on VBP that let go once one PMOS unit matched one NMOS unit brought the source units within 3 % by 25 us, but they still settled at 88 to 92 us, and at ff_hot it left a slow drift, so it was not kept.
+With IBIAS ramped in from 30 to 40 us, the source units settle 150 to 169 us after IBIAS is valid, which the datasheet gives as the reset time that a host must allow.
+
 ## Where the array stands
 
-The channel keeps the first-cut units, because neither attempt 2 nor attempt 3 meets every row and both add about 100 MOSFETs to a channel bench that already takes three times its time budget.
-Attempt 3 is the one to build on: it meets the five sink units and both references at every corner on the extracted DAC, and what is left is the five source units (about 1.4 nA over at ss_cold), the reference source's start-up, and the steering cell's headroom at WE = VCM + 0.1 V.
-All four mismatch rows stay in the pending list after these three recorded attempts, with their best figures, and the steering cell's headroom is listed there as well.
+The channel carries the attempt 4 units.
+They meet the four mismatch rows at every corner with the DAC extracted and hold the headroom rows, and the source side starts in 112 to 130 us against the 70 us row, which stays in the pending list with the analysis above after three recorded attempts (186.8, 136.5 and 129.6 us at the worst corner of attempts 2, 3 and 4).
