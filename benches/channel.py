@@ -1,7 +1,10 @@
 #!/usr/bin/env python3
 """Channel bench: both ramp polarities at one corner, printing the worst residual and the supply current."""
+import fcntl
+import hashlib
 import os
 import re
+import shutil
 import resource
 import subprocess
 import sys
@@ -97,8 +100,84 @@ def simulate(deck, seconds):
         raise MeasurementError(f"ngspice exited {result.returncode} on {deck.name}; see {log}")
     # The logic runs ahead of the analog solver across a rejected time step, and d_cosim drops
     # an input change that falls into that gap, with this warning.
+    return simulate_check(deck, text)
+
+
+# A run that another bench at the same corner has already made, on the same deck, is shared
+# rather than simulated again: the model bench replays the channel bench's run at tt. A run is
+# found by a hash of everything that ngspice reads (the deck, every file it includes, the clock
+# edges and the logic), so a shared run is the same simulation, event for event.
+SHARED = ROOT / "build" / "channel_runs"
+INCLUDE = re.compile(r"^\s*\.(?:include|inc|lib)\s+\"?([^\s\"]+)", re.IGNORECASE | re.MULTILINE)
+LOGIC = re.compile(r'sim_args=\["([^"]+)"\]')
+
+
+def run_key(deck):
+    """SHA-256 of a deck and of everything it reads, where each path counts by its content only."""
+    digest = hashlib.sha256()
+    seen = set()
+
+    def add(name, folder):
+        path = Path(name) if Path(name).is_absolute() else folder / name
+        if not path.is_file():
+            path = deck.parent / name
+        if not path.is_file():
+            raise MeasurementError(f"{path}, which {deck.name} reads, is missing")
+        if path.resolve() in seen:
+            return
+        seen.add(path.resolve())
+        text = path.read_text(errors="replace")
+        # A comment line changes no run; the netlist's first line names the bench that wrote it.
+        data = "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("*")).encode()
+        digest.update(str(len(data)).encode() + b"\0" + data)
+        for inner in INCLUDE.findall(text):
+            add(inner, path.parent)
+
+    text = deck.read_text()
+    names = INCLUDE.findall(text) + LOGIC.findall(text)
+    for name in names:
+        text = text.replace(name, "<file>")
+    digest.update(text.encode())
+    for name in names + ["clock.txt", ".spiceinit"]:
+        add(name, deck.parent)
+    return digest.hexdigest()
+
+
+def outputs(deck):
+    name = deck.stem.removeprefix("channel_")
+    return [deck.with_suffix(".log"), deck.parent / f"waveform_{name}.txt"]
+
+
+def simulate_shared(deck, seconds):
+    """simulate(), or the stored result of the same run when another bench has made it.
+
+    Returns the log's text and whether it was simulated here. A lock on the run's key makes a
+    bench that starts while the other simulates wait for it rather than run it twice.
+    """
+    key = run_key(deck)
+    store = SHARED / key
+    SHARED.mkdir(parents=True, exist_ok=True)
+    with open(SHARED / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if (store / "done").exists():
+            for path in outputs(deck):
+                shutil.copyfile(store / path.name, path)
+            return simulate_check(deck, deck.with_suffix(".log").read_text()), False
+        text = simulate(deck, seconds)
+        partial = SHARED / f"{key}.partial"
+        shutil.rmtree(partial, ignore_errors=True)
+        partial.mkdir()
+        for path in outputs(deck):
+            shutil.copyfile(path, partial / path.name)
+        (partial / "done").write_text(f"{deck.name}\n")
+        shutil.rmtree(store, ignore_errors=True)
+        partial.rename(store)
+        return text, True
+
+
+def simulate_check(deck, text):
     if "simulated event is in the past" in text:
-        raise MeasurementError(f"d_cosim dropped an input change in {deck.name}; see {log}")
+        raise MeasurementError(f"d_cosim dropped an input change in {deck.name}; see {deck.with_suffix('.log')}")
     return text
 
 
@@ -124,6 +203,15 @@ def check_gaps(text, waveform, vdd, host_edges=HOST_EDGES):
                 raise MeasurementError(f"an input changed at {edge:.9e} s, while the logic ran ahead "
                                        f"of the analog solver from {behind:.9e} to {ahead:.9e} s")
     return len(gaps)
+
+
+def run_decks(decks):
+    """Both polarities in parallel, each simulated or taken from a shared run; prints which."""
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        results = list(pool.map(simulate_shared, decks, [bench_seconds()] * len(decks)))
+    for deck, (_, simulated) in zip(decks, results):
+        print(f"{deck.stem}_simulated = {int(simulated)}")
+    return [text for text, _ in results]
 
 
 def conversions(figures, vdd):
@@ -152,9 +240,7 @@ def main():
 
     decks = [write_deck(folder, "rising", {"polarity": 1}, header, netlist, logic),
              write_deck(folder, "falling", {"polarity": -1}, header, netlist, logic)]
-    seconds = bench_seconds()
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        logs = list(pool.map(simulate, decks, [seconds] * len(decks)))
+    logs = run_decks(decks)
 
     signed = []
     currents = []

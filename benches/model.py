@@ -6,7 +6,6 @@ import resource
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -79,9 +78,7 @@ def run_channel(folder):
     (folder / ".spiceinit").write_text(channel.INIT)
     decks = [channel.write_deck(folder, name, {"polarity": polarity}, header, netlist, logic)
              for name, polarity in POLARITIES.items()]
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        texts = list(pool.map(channel.simulate, decks, [channel.bench_seconds()] * len(decks)))
-    return dict(zip(POLARITIES, texts))
+    return dict(zip(POLARITIES, channel.run_decks(decks)))
 
 
 def revision():

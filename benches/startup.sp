@@ -58,7 +58,9 @@ cw_vbp vbp 0 40f
 cw_vbpc vbpc 0 40f
 .ends startup_array
 
-.option reltol=1e-4
+* Gear integration: with the trapezoidal rule the reference sink's meter current alternated by
+* 0.9 % from one step to the next at ff_hot, and its last point then fell outside the band.
+.option reltol=1e-4 method=gear
 
 .control
 set num_threads=1
@@ -91,8 +93,12 @@ alterparam i_start = 0
 alterparam t_ibias_start = 30u
 alterparam t_ibias_end = 40u
 reset
+* reset re-loads the circuit with the default sparse solver, which takes far longer on two DAC copies
+option klu
+* The step is held to 1 us, as in the start-up reset bench. With the bias absent and a 250 ns
+* limit, the sink copy's solver rejected one step in four and the first 30 us took 650 s at ff_hot.
 save vwe_a#branch vref_we_a#branch vwe_b#branch vref_we_b#branch
-tran 50n 300u 0 250n
+tran 50n 300u 0 1u
 let current = i(vwe_a)
 let final = current[length(current) - 1]
 let startup_sink_after_bias_us = 1e6 * vecmax(time * (abs(current - final) gt 1e-3 * abs(final))) - 40

@@ -137,6 +137,8 @@ alterparam i_start = 0
 alterparam t_ibias_start = 30u
 alterparam t_ibias_end = 40u
 reset
+* reset re-loads the circuit with the default sparse solver, which takes far longer on two DAC copies
+option klu
 save we_s vcm_s we_p vcm_p
 tran 50n 120u 0 1u
 let offset_sink = we_s - vcm_s

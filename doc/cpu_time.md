@@ -111,6 +111,23 @@ The tight run stopped at 320 us, so conversions 4 and 5 were not compared, and t
 With the RE ramp running through reset, WE was still 4.8 mV above its final level when reset ended, because it settles from about 1.2 V after power-up with the electrode's 14.5 us time constant, and the reviewed analysis of the first firing after release (the design review's row 25) shows that conversion 2 would carry the transit charge of that short firing in any case.
 VALID therefore stays from the fourth conversion, and the triangle starts when reset ends, as the plan has it.
 
+## One channel run at tt for two benches
+
+The model bench compares the model with the channel run at tt, which is the channel bench's own run at tt.
+Both benches now find a run by a SHA-256 of everything that ngspice reads for it: the deck, each file that it includes (the models, the cells, the kit cells), the logic that d_cosim loads, the clock edges and the start-up file, each path counted by its content and comment lines left out.
+The first bench to reach a run simulates it and stores its log and waveform under build/channel_runs; the other waits on a lock for the same key and takes the stored files, so a shared run is the same simulation, event for event, and a bench that finds no stored run simulates its own.
+Each bench prints `channel_rising_simulated` and `channel_falling_simulated`, 1 where it simulated the polarity and 0 where it took the stored run.
+
+In `signoff sim signoff/swelta.toml channel model --corner tt` (DAC extracted, other blocks schematic, 8 cores shared with one start-up run), the channel bench simulated both polarities in 27.4 CPU minutes and read 39.799 and -39.839 nA; the model bench took both runs from it and spent 2.5 CPU minutes on its block runs, where it spent 39.5 on its own channel run in the `.ci/run` at 5860e00.
+The model's agreement read 1 count, as in that `.ci/run`.
+
+## The start-up bench's late run
+
+The start-up bench ramps the supply a second time over 20 us with IBIAS absent until 30 us.
+With the bias absent every current of the bias cell and the array is a leakage current, and with the time step held to 250 ns the solver rejected about one step in four on the sink copy: the first 30 us took 650 s of a scratch copy at ff_hot (schematic), and the whole bench did not finish within sign-off's 30 minutes at ff_hot with the DAC extracted in the `.ci/run` at 5860e00.
+Held to 1 us, as the start-up reset bench holds its runs, the first 32 us take 4 s, and the whole late run 40 s at ff_hot (schematic, scratch copies of the bench's deck).
+With gear integration in both runs (the note on the start-up bench's late run), the whole bench took 1.9 CPU minutes at ff_hot on the schematic and 2.3 with the DAC extracted, against 11.0 on the schematic before.
+
 ## The charge benches
 
 The charge bench of the channel and the drawn DAC's own charge bench step every DAC code change and both references across 38.7 us of transient with gear integration and reltol 1e-5.
