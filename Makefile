@@ -15,7 +15,7 @@ RTL := rtl/control.sv rtl/control_cosim.sv
 
 GDS_PYTHON ?= $(VENV)/bin/python
 
-.PHONY: all venv rtl gmid channel bench test unit signoff cases crossings logic-bench flow clean layout layout-png mismatch-corners
+.PHONY: all venv rtl gmid channel bench test unit signoff cases crossings logic-bench flow clean layout layout-png mismatch-corners startup-late
 
 all: rtl
 
@@ -79,6 +79,12 @@ clean:
 mismatch-corners: rtl layout
 	mkdir -p build
 	signoff sim $(CONFIG) mismatch --corner ss_cold,ff_hot --out build/signoff/mismatch_corners | tee build/mismatch_corners.log
+
+# outside CI: the start-up bench with its late-bias run at every corner, DAC extracted, for the
+# reset time after IBIAS that the datasheet gives
+startup-late: rtl layout
+	mkdir -p build
+	signoff sim $(CONFIG) startup --corner tt,ss_cold,ff_hot --at late=1 --out build/signoff/startup_late | tee build/startup_late.log
 
 # model records outside CI: block runs and the cycle at each corner, kept apart because
 # every signoff sim empties its run folder

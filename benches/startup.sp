@@ -1,7 +1,13 @@
 swelta start-up: DAC and reference currents
 
 * The early run ramps the supply from 0 V over 5 us with IBIAS at 1 uA from the start, as the
-* channel bench does. The late run ramps the supply over 20 us and IBIAS in from 30 to 40 us.
+* channel bench does, and gives the rows. The late run, with late = 1 (make startup-late), ramps
+* the supply over 20 us and IBIAS in from 30 to 40 us, for the reset time that the datasheet asks
+* after IBIAS is valid. It stays out of CI: with the bias absent and sign-off's HSPICE
+* compatibility mode, the solver crawls through the first 30 us at tt (15 minutes of a loaded
+* machine in the .ci/run at be5ec10, against 2 minutes without that mode).
+.param late = 0
+vlate late_flag 0 {late}
 .param t_supply = 5u
 .param i_start = 1u
 .param t_ibias_start = 1u
@@ -88,6 +94,8 @@ echo "startup_ref_source_us = $&startup_ref_source_us"
 destroy all
 
 * late run: supply over 20 us, IBIAS ramped in from 30 to 40 us, times from 40 us
+let late_run = @vlate[dc]
+if late_run > 0.5
 alterparam t_supply = 20u
 alterparam i_start = 0
 alterparam t_ibias_start = 30u
@@ -115,5 +123,6 @@ let current = i(vref_we_b)
 let final = current[length(current) - 1]
 let startup_ref_source_after_bias_us = 1e6 * vecmax(time * (abs(current - final) gt 1e-3 * abs(final))) - 40
 echo "startup_ref_source_after_bias_us = $&startup_ref_source_after_bias_us"
+end
 .endc
 .end

@@ -44,7 +44,7 @@ Rows that are not met, and parts that are not built yet, are listed in `signoff/
 Outside CI, each block's shortest bench was also run at the crossings of the supply, temperature and passive ranges (see "Crossing runs").
 At 900efbe the OTA missed two rows there; it was resized at e39627a and now meets every `ota_loop` row at the crossings and at the sign-off corners (doc/crossings.md).
 Each DAC unit is one long stack of gates, so that the five units that the residual takes one for one match to well within 2 nA on every die, and the source units steer through PMOS switches that keep their current wherever WE and DUMP sit.
-The start-up of the source side, at about 120 us against 70 us, is the main open design item (see the note on DAC unit mismatch).
+The start-up of the source side, at 113 to 130 us against 70 us, is the main open design item (see the note on DAC unit mismatch).
 
 ## Using it
 
@@ -56,16 +56,16 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OP
 | Command | What it does | Time (8 cores) |
 |---|---|---|
 | `make layout` | draws the DAC into `build/gds/dac.gds` with `layout/dac.py` | a few seconds |
-| `make channel` | the channel bench at tt, both ramp polarities, printing the converted residual | 28 CPU minutes in two parallel runs (tt, `.ci/run` at 7e0c923) |
+| `make channel` | the channel bench at tt, both ramp polarities, printing the converted residual | 32 CPU minutes in two parallel runs (tt, `.ci/run` at be5ec10) |
 | `make bench BENCH=comparator CORNER=ff_hot` | one bench at one corner | seconds (comparator, ota_loop, dump_loop, noise) to 10 minutes (charge) |
-| `make test` | unit tests, then `signoff run` of `signoff/swelta.toml`, `signoff/dac.toml` and `signoff/ota_crossings.toml`, whole | 30.6 minutes, 151 CPU minutes (the channel bench 82 and the model bench 29 of them), `.ci/run` at 7e0c923 |
+| `make test` | unit tests, then `signoff run` of `signoff/swelta.toml`, `signoff/dac.toml` and `signoff/ota_crossings.toml`, whole | 33.8 minutes, 190 CPU minutes (the channel bench 96 of them), `.ci/run` at be5ec10 |
 | `make flow` | the control logic through the OpenROAD flow, with its slack, routing, gate-level bench and power (doc/control_logic.md) | 3 CPU minutes on two threads (7eed501) |
-| `make model` | the model bench at tt: block runs, the channel run and the comparison, then the cycle | 28.5 CPU minutes, nearly all in the channel run (tt, `.ci/run` at 7e0c923) |
+| `make model` | the model bench at tt: block runs, the channel run and the comparison, then the cycle | 3 CPU minutes where `make channel` has stored the same channel run in `build/channel_runs`, about 30 more where it has not (tt, `.ci/run` at be5ec10) |
 | `make model-records` | the cycle bench at each corner, then DAC linearity, long noise records and the calibration from the model (doc/model.md) | about 5 minutes |
 | `make plots RUN=build/signoff/swelta/spec LABEL=...` | the datasheet's plots of the conversion sequence, noise spectrum, DAC transfer and loop gain from a whole sign-off run (needs matplotlib in `build/venv`) | seconds |
 | `make layout-png` | the picture of the drawn DAC in `doc/dac_layout.png` | seconds |
 
-Other targets: `make mismatch-corners` runs the mismatch bench's 30 samples at ss_cold and ff_hot with the DAC extracted (recorded in the note on DAC unit mismatch), `make gmid` regenerates the gm/ID tables in `tables/gmid` from ngspice, `make crossings` runs the crossing benches (most of their time goes to the charge bench), and `make cases` runs the three extra channel cases (5 nA input, DAC code step, residual step) at tt (doc/channel_cases.md).
+Other targets: `make mismatch-corners` runs the mismatch bench's 30 samples at ss_cold and ff_hot with the DAC extracted (recorded in the note on DAC unit mismatch), `make startup-late` runs the start-up bench with IBIAS ramped in late at every corner (the datasheet's reset time after IBIAS; about 11 minutes, most of it the tt run), `make gmid` regenerates the gm/ID tables in `tables/gmid` from ngspice, `make crossings` runs the crossing benches (most of their time goes to the charge bench), and `make cases` runs the three extra channel cases (5 nA input, DAC code step, residual step) at tt (doc/channel_cases.md).
 
 ## Layout of the repository
 

@@ -57,6 +57,12 @@ With the clock gated, the 78 us before the clock returns hold 3,603 time points 
 
 | Run | Corner | Circuit | CPU minutes (both polarities) | Machine |
 |---|---|---|---|---|
+| `.ci/run` on a clean clone, commit be5ec10 (matched DAC units, WE held at VCM in reset) | tt | extracted DAC, other blocks schematic | 31.9 | 8 cores, the whole CI at once |
+| the same | ss_cold | the same | 33.5 | the same |
+| the same | ff_hot | the same | 30.7 | the same |
+| `.ci/run` on a clean clone, commit 5860e00 (the same circuit) | tt | the same | 35.5 | the same |
+| the same | ss_cold | the same | 39.7 | the same |
+| the same | ff_hot | the same | 37.7 | the same |
 | `.ci/run` on a clean clone, commit 7e0c923 (gated comparator) | tt | extracted DAC, other blocks schematic | 27.7 | 8 cores, the whole CI at once |
 | the same | ss_cold | the same | 33.5 | the same |
 | the same | ff_hot | the same | 20.5 | the same |
@@ -72,6 +78,10 @@ With the clock gated, the 78 us before the clock returns hold 3,603 time points 
 
 The extracted DAC costs no more than its schematic did: after reset both ran at about 10 us of simulated time a CPU minute at tt.
 CPU time on a loaded machine runs high, because the cores are shared with hyper-threads, so these figures are upper bounds for an idle machine.
+
+The `.ci/run` at be5ec10 took 33.8 minutes of wall time and 190.2 CPU minutes (user and system), of which the channel bench took 96.1 and the model bench 3.1, since it took the channel bench's run at tt.
+The one at 5860e00, on the same circuit, took 51 minutes and 252.8 CPU minutes: its model bench ran its own channel run at tt (39.5 CPU minutes), and its start-up bench at ff_hot ran into sign-off's 30-minute limit (the note on the start-up bench's late run).
+The matched DAC raised the channel bench from 81.7 CPU minutes at 7e0c923 to 96.1, with 833 MOSFETs in the analog blocks on the schematic against 574 at 870447b, and on a 2-core machine the `.ci/run` at be5ec10 would take about 95 minutes, inside CI's 120 but not the 120 CPU minutes aimed at, so `ci_time` stays listed.
 
 The `.ci/run` at 7e0c923 took 30.6 minutes of wall time and 151 CPU minutes (user and system), of which the channel bench took 81.7 and the model bench's own channel run at tt 28.5.
 On a 2-core machine that is about 76 minutes, inside CI's 120, but still above the 100 to 120 CPU minutes aimed at, so `ci_time` stays listed.
@@ -127,6 +137,7 @@ The start-up bench ramps the supply a second time over 20 us with IBIAS absent u
 With the bias absent every current of the bias cell and the array is a leakage current, and with the time step held to 250 ns the solver rejected about one step in four on the sink copy: the first 30 us took 650 s of a scratch copy at ff_hot (schematic), and the whole bench did not finish within sign-off's 30 minutes at ff_hot with the DAC extracted in the `.ci/run` at 5860e00.
 Held to 1 us, as the start-up reset bench holds its runs, the first 32 us take 4 s, and the whole late run 40 s at ff_hot (schematic, scratch copies of the bench's deck).
 With gear integration in both runs (the note on the start-up bench's late run), the whole bench took 1.9 CPU minutes at ff_hot on the schematic and 2.3 with the DAC extracted, against 11.0 on the schematic before.
+Under sign-off's start-up file, which selects ngspice's HSPICE compatibility mode, the late run still crawled while the bias was absent (15 minutes at tt in the `.ci/run` at be5ec10), so it now runs outside CI, through `make startup-late`.
 
 ## The charge benches
 
@@ -147,4 +158,4 @@ Every change stays below 0.1 fC against the 20 fC limit, so the 10 ns step was k
 ## Levers not yet taken
 
 - Fewer devices. The DAC and its bias hold half of the channel's transistors, and a unit device drawn as a stack of long gates multiplies them (see the note on DAC unit mismatch).
-- The start-up after release. The rising ramp's first firing after release lasts about 70 us with the comparator clocked in every period, which is a third of that polarity's time.
+- The start-up after release. Before WE was held at VCM through reset, the rising ramp's first firing after release lasted about 70 us with the comparator clocked in every period, a third of that polarity's time. In the channel bench at tt of the shared run above it lasts 13.2 us (80.6 to 93.8 us, rising) and 8.8 us (falling), and each later firing 4 to 14 us, so what remains is the clocked periods of the firings that every frame needs and the device count.

@@ -57,8 +57,9 @@ The outputs change on the rising CLK edge and are stable for the whole clock per
 
 ### Reset and code loading
 
-Hold RST_N low while the supply and the bias settle, for at least 170 us after IBIAS is valid, and give at least a few clock edges in reset.
-WE is held at VCM from power-up whatever the bias does, but the source units of the DAC take that long to come within 0.1 % of their current (the start-up bench at ff_hot, IBIAS ramped in after the supply); the sink units take 90 us.
+Hold RST_N low while the supply and the bias settle, for at least 180 us after IBIAS is valid, and give at least a few clock edges in reset.
+WE is held at VCM from power-up whatever the bias does, and it is within 1 mV of VCM before a late IBIAS arrives (the start-up reset bench), but the source units of the DAC and the reference source come within 0.1 % of their current only 170.8 us after IBIAS is valid at ff_hot, the worst corner (`make startup-late`, DAC extracted, IBIAS ramped in from 30 to 40 us after a 20 us supply ramp); the sink units and the reference sink take 89.8 us.
+With IBIAS present from the start, the source side settles 113 to 130 us after the supply ramp begins.
 Load the DAC code for the start of the scan during reset: set DAC_CODE and DAC_SIGN, hold DAC_LOAD high for at least one rising CLK edge, and keep the bus until two edges after DAC_LOAD falls.
 A code loaded in reset is kept through the release even when DAC_LOAD falls together with RST_N, because DAC_LOAD passes through the same two synchronizer stages as the release.
 The clock may be stopped in reset, as long as it runs for the load.
@@ -98,36 +99,45 @@ In test mode it reads every unit and both references from counts, as a tester wo
 
 ## Results
 
-Every figure below comes from the whole `signoff run` of `.ci/run` at commit 7e0c923 on a clean clone, except where the table names another run.
+Every figure below comes from the whole `signoff run` of the `.ci/run` at commit be5ec10 on a clean clone, except where the table names another run.
 In the main configuration the DAC is simulated from its extracted layout (capacitance only) and every other block from its schematic with estimated wire loads; the logic runs in Icarus through d_cosim.
+Sign-off's table calls such a row "met on the schematic", because not every block is extracted.
 Noise is a .noise estimate, because ngspice has no periodic noise analysis.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Converted residual, 40 nA after 400 nA subtraction, two frames, rising and falling ramp (nA) | 37 to 43 | 39.92, -40.08 | 39.39, -40.20 | 39.76, -39.48 | `channel`, extracted DAC |
-| Supply current of the transistor blocks, two-frame average (uA) | | 21.20 | 21.08 | 22.14 | `channel`, extracted DAC |
-| Supply current of the control logic at 5 MHz, routed netlist, logic bench VCD (uA) | | 6.05 (10.88 uW) | | | `flow`, tt Liberty |
-| Total supply current of the channel (uA) | at most 40 (tt) | 27.25 | | | sum of the two rows above |
-| Input-referred noise per conversion, quantization excluded (pA rms) | at most 250 (stretch 120) | 102.5 | 98.4 | 109.2 | `noise`, .noise estimate |
-| DAC DNL before trim, worst of 30 mismatch samples (LSB) | at most 0.5 | 0.049 | | | `dnl`, extracted DAC |
-| Charge into WE at a code or polarity change (fC) | at most 20 | 4.02 | 2.67 | 5.79 | `charge`, extracted DAC |
-| The same, the drawn DAC's own configuration (fC) | at most 20 | 3.84 | 2.79 | 5.68 | `signoff/dac.toml`, extracted DAC |
-| Integrator OTA phase margin, electrode open (degrees) | at least 60 | 66.0 | 67.3 | 64.7 | `ota_loop` |
-| Integrator OTA gm (uS), gain at VCM - 0.6 V and VCM + 0.6 V (dB) | 200, 60 | 229.8; 80.7, 73.1 | 244.8; 80.2, 68.6 | 209.6; 79.1, 74.8 | `ota_loop` |
-| Dump buffer phase margin with its load (degrees) | at least 60 | 65.9 | 65.0 | 67.2 | `dump_loop` |
-| Wrong comparator decisions; narrowest margin to the sampling edge (ns) | 0; at least 5 | 0; 93.1 | 0; 80.7 | 0; 95.3 | `comparator`, gated clock |
-| Model against transistors, conversions 4 and 5 of both ramps (counts) | at most 2 (tt) | 3 (missed) | | | `model` |
-| Largest conversion error over a voltammetry cycle, noise excluded, before calibration (nA) | at most 1.5 | 0.72 | 0.76 | 0.69 | `model_cycle`, model |
-| The same with noise, and after calibration (nA) | | 0.85, 0.75 | 1.15, 0.76 | 1.03, 0.68 | `model_cycle`, model |
-| Five DAC units, 3-sigma bound of 30 samples, sink and source (nA) | at most 2 | 3.14, 11.52 (missed) | | | `mismatch`, extracted DAC |
-| References, 3-sigma bound of 30 samples, sink and source (%) | at most 1 | 1.09, 3.38 (missed) | | | `mismatch` |
+| Converted residual, 40 nA after 400 nA subtraction, two frames, rising and falling ramp (nA) | 37 to 43 | 39.80, -39.84 | 39.96, -40.16 | 40.04, -39.64 | `channel`, extracted DAC |
+| Supply current of the transistor blocks, two-frame average (uA) | | 22.07 | 20.96 | 23.98 | `channel`, extracted DAC |
+| Supply current of the control logic at 5 MHz, routed netlist, logic bench VCD (uA) | | 6.05 | | | `flow`, tt Liberty |
+| Total supply current of the channel (uA) | at most 40 (tt) | 28.12 | | | sum of the two rows above |
+| Input-referred noise per conversion, quantization excluded (pA rms) | at most 250 (stretch 120) | 87.19 | 82.38 | 94.98 | `noise`, .noise estimate |
+| DAC DNL before trim, worst of 30 mismatch samples (LSB) | at most 0.5 | 0.0059 | | | `dnl`, extracted DAC |
+| Charge into WE at a code or polarity change (fC) | at most 20 | 5.70 | 3.32 | 8.07 | `charge`, extracted DAC |
+| The same, the drawn DAC's own configuration (fC) | at most 20 | 5.53 | 3.21 | 7.95 | `signoff/dac.toml`, extracted DAC |
+| Five DAC sink units against 400 nA, mean and 3 sigma of 30 samples (nA) | -2 to 2 | -1.24 to 1.17 | -1.35 to 1.16 | -1.10 to 1.16 | `mismatch`, extracted DAC; ss_cold and ff_hot from `make mismatch-corners` at 5860e00 |
+| Five DAC source units against 400 nA, the same (nA) | -2 to 2 | -1.35 to 0.99 | -1.54 to 1.01 | -1.15 to 0.95 | the same |
+| Reference sink against 200 nA, the same (%) | -1 to 1 | -0.25 to 0.50 | -0.22 to 0.55 | -0.28 to 0.42 | the same |
+| Reference source against 200 nA, the same (%) | -1 to 1 | -0.38 to 0.31 | -0.76 to 0.02 | 0.00 to 0.60 | the same |
+| Largest change of five sink units, five source units, reference sink and reference source with WE and DUMP at VCM +-0.15 V (nA) | 0.4, 0.4, 0.2, 0.2 | 0.0052, 0.0071, 0.0022, 0.0035 | 0.0054, 0.0072, 0.0021, 0.0031 | 0.0053, 0.0113, 0.0023, 0.0056 | `headroom`, extracted DAC |
+| Start-up of five sink units, five source units, reference sink and reference source to within 0.1 %, supply ramped in 5 us, IBIAS from the start (us) | at most 70 | 59.3, 119.6, 59.8, 119.6 | 57.7, 113.0, 58.2, 112.7 | 62.5, 130.0, 63.0, 130.0 | `startup`, extracted DAC; the two source groups missed |
+| The same, IBIAS ramped in from 30 to 40 us, time after IBIAS is valid (us) | | 86.0, 159.0, 86.0, 158.0 | 84.9, 150.9, 84.9, 150.9 | 89.8, 170.8, 89.8, 170.8 | `make startup-late` on the cells of be5ec10, extracted DAC |
+| WE within 1 mV of VCM in reset, time from the start of the supply ramp: IBIAS from the start, and IBIAS ramped in from 30 to 40 us (us) | at most 80 | 10.5, 28.4 | 16.1, 35.8 | 7.6, 23.1 | `startup_reset`, extracted DAC |
+| Leakage of the open reset switches into WE, VOUT from VSS to VDD, WE at VCM +-0.15 V (pA) | at most 100 | 0.76 | 0.61 | 4.99 | `startup_reset` |
+| Integrator OTA phase margin, electrode open (degrees) | at least 60 | 66.1 | 67.5 | 64.7 | `ota_loop` |
+| Integrator OTA gm (uS), gain at VCM - 0.6 V and VCM + 0.6 V (dB) | 200, 60 | 221.8; 80.7, 73.2 | 223.4; 80.4, 69.2 | 212.8; 79.1, 74.8 | `ota_loop` |
+| Dump buffer phase margin with its load (degrees) | at least 60 | 66.0 | 65.2 | 67.2 | `dump_loop` |
+| Wrong comparator decisions; decision delay (ns); narrowest margin to the sampling edge (ns) | 0; ; at least 5 | 0; 5.5; 92.7 | 0; 22.3; 75.8 | 0; 3.0; 95.2 | `comparator`, gated clock |
+| Model against transistors, conversions 4 and 5 of both ramps (counts) | at most 2 (tt) | 1 | | | `model`, on the channel bench's run at tt |
+| Largest conversion error over a voltammetry cycle, noise excluded, before calibration (nA) | at most 1.5 | 0.83 | 1.16 | 0.91 | `model_cycle`, model |
+| The same with noise, and after calibration (nA) | | 1.10, 0.62 | 1.11, 1.19 | 1.08, 1.23 | `model_cycle`, model |
 | Logic bench failures and unknown outputs after reset, RTL and routed netlist | 0 | 0, 0; 0, 0 | | | `logic`, `flow` |
 | Logic setup and hold slack at slow and fast Liberty corners, 5% derate (ns); routing violations | at least 0; 0 | 77.26, 0.118; 0 | | | `flow` |
 | DAC layout: KLayout and Magic DRC, netgen LVS | clean, match | clean, match | | | `signoff/dac.toml` |
+| DAC area (um2) | | 40536 (162.0 by 250.2 um) | | | `signoff/dac.toml` |
 
 The total supply current adds the flow's figure for the logic to the transistors' figure at tt.
-The mismatch rows and the model's agreement are the rows not met.
-The first-cut DAC units give a 3-sigma spread of 11.5 nA on five source units, which the residual takes one for one, and units that met these rows cost either three times the channel's simulation time or the reference source's start-up time (doc/notes/dac-unit-mismatch.md).
+The start-up of the source units and the reference source, at 113 to 130 us against the 70 us row, is the one row not met: VBP carries about 22500 um2 of stacked PMOS gate, which its 1.6 uA diode settles with a time constant near 15 us (the note on DAC unit mismatch, attempt 4).
+In the channel bench the source side is therefore still settling when the 80 us reset ends; the residual rows hold at every corner, because the first VALID conversion ends about 390 us after power-up, and the host procedure above asks for the longer reset.
 Every open item and its reason is listed in `signoff/pending`.
 
 ![The conversion sequence of the channel bench at tt, rising ramp: the integrator output, WE, the reference firings and VALID from the fourth conversion](channel_conversions.png)

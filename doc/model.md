@@ -52,7 +52,20 @@ The model follows the transistors' COMP from release until conversion 3 closes, 
 We do it this way because the start-up is not modelled, and the rising run saturates the integrator near 0.04 V after release.
 The model's logic is also run on the transistors' COMP alone, and `logic_replay_counts` shows whether it gives the transistors' counts.
 
-On the circuit with the comparator's clock gate and the reset synchronizer (`signoff sim signoff/swelta.toml model --corner tt` at 632be6d, model against schematic blocks with the extracted DAC):
+The `model` bench takes that run from the channel bench when both run at tt on the same cells (see Simulation time, "One channel run at tt for two benches"), so the comparison is with the very run that the residual rows judge.
+
+On the matched DAC units, with WE held at VCM through reset (`signoff sim signoff/swelta.toml channel model --corner tt` on the cells of 5860e00, model against schematic blocks with the extracted DAC):
+
+| Conversion | Transistors N_ref/N_tot | Model N_ref/N_tot |
+|---|---|---|
+| Rising, 4 | 99/497 | 99/498 |
+| Rising, 5 | 99/498 | 100/499 |
+| Falling, 4 | -98/495 | -98/496 |
+| Falling, 5 | -100/499 | -100/498 |
+
+`error_counts` is 1, so model_agreement is met, and `logic_replay_counts` is 0.
+
+On the circuit with the comparator's clock gate and the reset synchronizer, before the matched units (`signoff sim signoff/swelta.toml model --corner tt` at 632be6d, model against schematic blocks with the extracted DAC):
 
 | Conversion | Transistors N_ref/N_tot | Model N_ref/N_tot |
 |---|---|---|
@@ -61,7 +74,7 @@ On the circuit with the comparator's clock gate and the reset synchronizer (`sig
 | Falling, 4 | -101/502 | -100/503 |
 | Falling, 5 | -100/501 | -99/499 |
 
-`error_counts` is 3, so model_agreement is missed (listed in signoff/pending), and `logic_replay_counts` is 0.
+`error_counts` was 3, so model_agreement was missed, and `logic_replay_counts` was 0.
 The model closes the rising ramp's conversion 4 three clocks after the transistors.
 
 On the circuit before the clock gate the counts were these:

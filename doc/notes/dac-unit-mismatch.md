@@ -192,16 +192,16 @@ The headroom bench moves WE and DUMP by +-0.15 V from VCM, together, apart and o
 
 The mismatch bench, 30 samples, DAC extracted, bias and reference schematic (`make mismatch-corners`, run `build/signoff/mismatch_corners`), gives these means and bounds of mean plus or minus 3 sigma:
 
-| Row | ss_cold | ff_hot | Limit |
-|---|---|---|---|
-| Five sink units (nA) | -0.10, -1.35 to 1.16 | +0.03, -1.10 to 1.16 | +-2 |
-| Five source units (nA) | -0.26, -1.54 to 1.01 | -0.10, -1.15 to 0.95 | +-2 |
-| Reference sink (%) | +0.17, -0.22 to 0.55 | +0.07, -0.28 to 0.42 | +-1 |
-| Reference source (%) | -0.37, -0.76 to 0.02 | +0.30, 0.00 to 0.60 | +-1 |
+| Row | tt (bounds) | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| Five sink units (nA) | -1.24 to 1.17 | -0.10, -1.35 to 1.16 | +0.03, -1.10 to 1.16 | +-2 |
+| Five source units (nA) | -1.35 to 0.99 | -0.26, -1.54 to 1.01 | -0.10, -1.15 to 0.95 | +-2 |
+| Reference sink (%) | -0.25 to 0.50 | +0.17, -0.22 to 0.55 | +0.07, -0.28 to 0.42 | +-1 |
+| Reference source (%) | -0.38 to 0.31 | -0.37, -0.76 to 0.02 | +0.30, 0.00 to 0.60 | +-1 |
 
 The PMOS cascodes keep 0.28 to 0.31 V of VSD over all 30 samples at ss_cold.
 An earlier VBPC sink of a single 0.42/20 gate left three of 30 samples with only 0.09 V there, so it became two 0.5/11 gates.
-The tt figures come from CI (see the datasheet).
+The tt bounds come from the `.ci/run` at be5ec10 (the same cells, DAC extracted), which gives sign-off's 3-sigma bounds rather than the mean.
 
 The drawn array keeps its plan: one folded stack a unit in common-centroid order, the two halves of unit k at positions k-1 and 30-k of each row, a dummy stack at each end, and the PMOS steering cells mirrored so that their WE and DUMP lines land where the NMOS cells have them.
 It measures 162.0 by 250.2 um (40536 um2, against 24219 um2 in attempt 3) with 4725 fF of wiring capacitance, and `signoff run signoff/dac.toml` passes (DRC in Magic and KLayout, netgen LVS of 600 devices, the dummy-gate fault) with the charge row at 5.55 fC (tt), 3.33 fC (ss_cold) and 7.83 fC (ff_hot) against 20 fC (run `build/signoff/helper_dac`, before the charge benches took their 10 ns step).
@@ -214,7 +214,10 @@ The sink units and the reference sink leave their 0.1 % band by 57 to 62 us, but
 VBP carries about 22500 um2 of PMOS gate, and its 1.6 uA diode settles it with a time constant near 15 us.
 A stack's own gate charge over its transconductance sets that time constant, and it grows with the length that buys the matching, so more diode units bring it down only towards the unit's own value.
 A start-up pull on VBP that let go once one PMOS unit matched one NMOS unit brought the source units within 3 % by 25 us, but they still settled at 88 to 92 us, and at ff_hot it left a slow drift, so it was not kept.
-With IBIAS ramped in from 30 to 40 us, the source units settle 150 to 169 us after IBIAS is valid, which the datasheet gives as the reset time that a host must allow.
+With IBIAS ramped in from 30 to 40 us, the source units settle 159.0 (tt), 150.9 (ss_cold) and 170.8 us (ff_hot) after IBIAS is valid (`make startup-late`, DAC extracted), which sets the reset time that the datasheet asks of a host.
+
+Cost of attempt 4, from the `.ci/run` at be5ec10 (DAC extracted, other blocks schematic): the supply current of the transistor blocks is 22.07 uA at tt (20.96 at ss_cold, 23.98 at ff_hot) against 21.20 at 7e0c923, 28.12 uA with the logic against 40; the array is 40536 um2 against 24219; the analog blocks hold 833 MOSFETs on the schematic against 574; and the channel bench took 31.9 (tt), 33.5 (ss_cold) and 30.7 (ff_hot) CPU minutes for both polarities, against 27.7, 33.5 and 20.5 at 7e0c923.
+The start-up bench with the DAC extracted gives 119.6, 113.0 and 130.0 us for the five source units and 59.3, 57.7 and 62.5 us for the five sink units at tt, ss_cold and ff_hot (the same run).
 
 ## Where the array stands
 

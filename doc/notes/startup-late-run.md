@@ -1,4 +1,4 @@
-# The start-up bench's late run: a time-out at ff_hot and a ringing meter
+# The start-up bench's late run: a time-out at ff_hot, a ringing meter and a slow tt
 
 The start-up bench (benches/startup.sp) runs twice: with IBIAS from the start, for the rows, and with the supply over 20 us and IBIAS ramped in from 30 to 40 us, for the reset time that the datasheet asks of a host after IBIAS is valid.
 
@@ -35,3 +35,12 @@ Scratch copies of the bench's deck at ff_hot, one ngspice thread each (times aft
 | DAC extracted, gear, late step 1 us | 62.5, late 89.8 | 129.8, late 170.8 | 63.0, late 89.8 | 129.8, late 170.8 | 2.3 min |
 
 Gear moves no settle time by more than 1.1 us against the trapezoidal runs, apart from the reference sink's ringing, and the start-up rows and their misses stand as before.
+
+## The late run under sign-off's start-up file
+
+In the `.ci/run` at be5ec10, with gear and the 1 us step, the start-up bench still took 15 minutes of wall time at tt and 8 at ff_hot on the loaded machine, where a copy of the same tt deck took 1.7 minutes by itself.
+The difference is sign-off's start-up file, which sets `ngbehavior=hsa`: with it, the late run at tt took 4448 time points against 602 without it and gave settle times 0.03 us apart, and the first 32 us alone (bias absent) did not finish in 4 minutes where they took 3 s without it.
+With 100 pA of IBIAS in place of none the same 32 us took 3 s in that mode too, but the late run's settle times then came 7.6 us sooner (78.4 against 86.0 us for the sink units at tt), so a small pre-bias would not measure the case that it stands for.
+
+The late run therefore left CI: it runs only with `late = 1`, through `make startup-late` at the three corners, and the datasheet takes the reset time after IBIAS from that run.
+CI keeps the early run, which gives the start-up rows, and the start-up reset bench, which brings IBIAS in late for WE.
