@@ -57,6 +57,9 @@ With the clock gated, the 78 us before the clock returns hold 3,603 time points 
 
 | Run | Corner | Circuit | CPU minutes (both polarities) | Machine |
 |---|---|---|---|---|
+| `.ci/run` on a clean clone, commit 7920ae1 (the start-up bench's late run outside CI) | tt | extracted DAC, other blocks schematic | 23.4 | 8 cores, the whole CI at once |
+| the same | ss_cold | the same | 24.1 | the same |
+| the same | ff_hot | the same | 21.7 | the same |
 | `.ci/run` on a clean clone, commit be5ec10 (matched DAC units, WE held at VCM in reset) | tt | extracted DAC, other blocks schematic | 31.9 | 8 cores, the whole CI at once |
 | the same | ss_cold | the same | 33.5 | the same |
 | the same | ff_hot | the same | 30.7 | the same |
@@ -78,6 +81,10 @@ With the clock gated, the 78 us before the clock returns hold 3,603 time points 
 
 The extracted DAC costs no more than its schematic did: after reset both ran at about 10 us of simulated time a CPU minute at tt.
 CPU time on a loaded machine runs high, because the cores are shared with hyper-threads, so these figures are upper bounds for an idle machine.
+
+The `.ci/run` at 7920ae1 took 19.8 minutes of wall time and 126.8 CPU minutes (user and system), of which the channel bench took 69.2 and the model bench 2.3, on the same cells and with the same figures as the one at be5ec10 below.
+Its channel runs, on the same decks, took a quarter less CPU time than at be5ec10, where the start-up bench's late run shared the machine with them; CPU time rises with the load, as said above.
+On a 2-core machine it would take about 65 minutes, inside CI's 120, and the wall time is within 30 minutes, but the CPU time is still above 120, so `ci_time` stays listed.
 
 The `.ci/run` at be5ec10 took 33.8 minutes of wall time and 190.2 CPU minutes (user and system), of which the channel bench took 96.1 and the model bench 3.1, since it took the channel bench's run at tt.
 The one at 5860e00, on the same circuit, took 51 minutes and 252.8 CPU minutes: its model bench ran its own channel run at tt (39.5 CPU minutes), and its start-up bench at ff_hot ran into sign-off's 30-minute limit (the note on the start-up bench's late run).
@@ -157,5 +164,6 @@ Every change stays below 0.1 fC against the 20 fC limit, so the 10 ns step was k
 
 ## Levers not yet taken
 
+- The dnl bench's DC sweeps. Under sign-off's start-up file (HSPICE compatibility mode) 17 of its 30 mismatch samples fall back to dynamic gmin stepping at every one of the 31 codes, and such a sample takes about 40 s against 3 to 7 s (sample 30 of the `.ci/run` at 7920ae1, 23,843 Newton iterations against 787 for sample 1, one ngspice thread on an idle machine). A larger `itl2` made it worse (167,465 iterations at 1000), `option gminsteps=100` saved a third with the same figures, and source stepping gave a transfer up to 0.5 nA away. The B-sources that turn the enables on from the swept code are what the solver trips on: with the enables as fixed sources one operating point took 48 Newton iterations where the same point behind the B-sources took 769 with gmin stepping, but a loop of one operating point a code on fixed sources, which gave the same transfer to 1e-13 A, still needed gmin stepping at 24 of the 31 codes of that sample (32 s), so none was kept yet.
 - Fewer devices. The DAC and its bias hold half of the channel's transistors, and a unit device drawn as a stack of long gates multiplies them (see the note on DAC unit mismatch).
 - The start-up after release. Before WE was held at VCM through reset, the rising ramp's first firing after release lasted about 70 us with the comparator clocked in every period, a third of that polarity's time. In the channel bench at tt of the shared run above it lasts 13.2 us (80.6 to 93.8 us, rising) and 8.8 us (falling), and each later firing 4 to 14 us, so what remains is the clocked periods of the firings that every frame needs and the device count.

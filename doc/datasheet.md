@@ -99,7 +99,7 @@ In test mode it reads every unit and both references from counts, as a tester wo
 
 ## Results
 
-Every figure below comes from the whole `signoff run` of the `.ci/run` at commit be5ec10 on a clean clone, except where the table names another run.
+Every figure below comes from the whole `signoff run` of the `.ci/run` at commit 7920ae1 on a clean clone, except where the table names another run; the `.ci/run` at be5ec10, on the same cells, gave the same figures.
 In the main configuration the DAC is simulated from its extracted layout (capacitance only) and every other block from its schematic with estimated wire loads; the logic runs in Icarus through d_cosim.
 Sign-off's table calls such a row "met on the schematic", because not every block is extracted.
 Noise is a .noise estimate, because ngspice has no periodic noise analysis.
@@ -136,7 +136,7 @@ Noise is a .noise estimate, because ngspice has no periodic noise analysis.
 | DAC area (um2) | | 40536 (162.0 by 250.2 um) | | | `signoff/dac.toml` |
 
 The total supply current adds the flow's figure for the logic to the transistors' figure at tt.
-The start-up of the source units and the reference source, at 113 to 130 us against the 70 us row, is the one row not met: VBP carries about 22500 um2 of stacked PMOS gate, which its 1.6 uA diode settles with a time constant near 15 us (the note on DAC unit mismatch, attempt 4).
+The start-up of the source units and of the reference source, at 113 to 130 us against the 70 us rows, are the rows not met: VBP carries about 22500 um2 of stacked PMOS gate, which its 1.6 uA diode settles with a time constant near 15 us (the note on DAC unit mismatch, attempt 4).
 In the channel bench the source side is therefore still settling when the 80 us reset ends; the residual rows hold at every corner, because the first VALID conversion ends about 390 us after power-up, and the host procedure above asks for the longer reset.
 Every open item and its reason is listed in `signoff/pending`.
 

@@ -216,7 +216,7 @@ A stack's own gate charge over its transconductance sets that time constant, and
 A start-up pull on VBP that let go once one PMOS unit matched one NMOS unit brought the source units within 3 % by 25 us, but they still settled at 88 to 92 us, and at ff_hot it left a slow drift, so it was not kept.
 With IBIAS ramped in from 30 to 40 us, the source units settle 159.0 (tt), 150.9 (ss_cold) and 170.8 us (ff_hot) after IBIAS is valid (`make startup-late`, DAC extracted), which sets the reset time that the datasheet asks of a host.
 
-Cost of attempt 4, from the `.ci/run` at be5ec10 (DAC extracted, other blocks schematic): the supply current of the transistor blocks is 22.07 uA at tt (20.96 at ss_cold, 23.98 at ff_hot) against 21.20 at 7e0c923, 28.12 uA with the logic against 40; the array is 40536 um2 against 24219; the analog blocks hold 833 MOSFETs on the schematic against 574; and the channel bench took 31.9 (tt), 33.5 (ss_cold) and 30.7 (ff_hot) CPU minutes for both polarities, against 27.7, 33.5 and 20.5 at 7e0c923.
+Cost of attempt 4, from the `.ci/run` at be5ec10 (DAC extracted, other blocks schematic): the supply current of the transistor blocks is 22.07 uA at tt (20.96 at ss_cold, 23.98 at ff_hot) against 21.20 at 7e0c923, 28.12 uA with the logic against 40; the array is 40536 um2 against 24219; the analog blocks hold 833 MOSFETs on the schematic against 574; and the channel bench took 31.9 (tt), 33.5 (ss_cold) and 30.7 (ff_hot) CPU minutes for both polarities, against 27.7, 33.5 and 20.5 at 7e0c923 (23.4, 24.1 and 21.7 in the `.ci/run` at 7920ae1, on a less loaded machine).
 The start-up bench with the DAC extracted gives 119.6, 113.0 and 130.0 us for the five source units and 59.3, 57.7 and 62.5 us for the five sink units at tt, ss_cold and ff_hot (the same run).
 
 ## Where the array stands
