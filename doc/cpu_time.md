@@ -57,6 +57,9 @@ With the clock gated, the 78 us before the clock returns hold 3,603 time points 
 
 | Run | Corner | Circuit | CPU minutes (both polarities) | Machine |
 |---|---|---|---|---|
+| `.ci/run` on a clean clone, commit 3fffed4 (the decks of 7920ae1) | tt | extracted DAC, other blocks schematic | 19.1 | 8 cores, the whole CI at once |
+| the same | ss_cold | the same | 19.2 | the same |
+| the same | ff_hot | the same | 18.1 | the same |
 | `.ci/run` on a clean clone, commit 7920ae1 (the start-up bench's late run outside CI) | tt | extracted DAC, other blocks schematic | 23.4 | 8 cores, the whole CI at once |
 | the same | ss_cold | the same | 24.1 | the same |
 | the same | ff_hot | the same | 21.7 | the same |
@@ -82,9 +85,12 @@ With the clock gated, the 78 us before the clock returns hold 3,603 time points 
 The extracted DAC costs no more than its schematic did: after reset both ran at about 10 us of simulated time a CPU minute at tt.
 CPU time on a loaded machine runs high, because the cores are shared with hyper-threads, so these figures are upper bounds for an idle machine.
 
+The `.ci/run` at 3fffed4, which changed only documents after 7920ae1, took 16.3 minutes of wall time and 105.5 CPU minutes (user and system), of which the channel bench took 56.4 and the model bench 2.0, with every figure equal to those of 7920ae1, mismatch samples included.
+The same work therefore took 105.5 and 126.8 CPU minutes in two runs on the same machine, so the 120 CPU minutes aimed at hold with no margin against the machine's load, and `ci_time` stays listed until the next lever is taken.
+
 The `.ci/run` at 7920ae1 took 19.8 minutes of wall time and 126.8 CPU minutes (user and system), of which the channel bench took 69.2 and the model bench 2.3, on the same cells and with the same figures as the one at be5ec10 below.
 Its channel runs, on the same decks, took a quarter less CPU time than at be5ec10, where the start-up bench's late run shared the machine with them; CPU time rises with the load, as said above.
-On a 2-core machine it would take about 65 minutes, inside CI's 120, and the wall time is within 30 minutes, but the CPU time is still above 120, so `ci_time` stays listed.
+On a 2-core machine it would take about 65 minutes, inside CI's 120, and the wall time is within 30 minutes, but the CPU time is above 120.
 
 The `.ci/run` at be5ec10 took 33.8 minutes of wall time and 190.2 CPU minutes (user and system), of which the channel bench took 96.1 and the model bench 3.1, since it took the channel bench's run at tt.
 The one at 5860e00, on the same circuit, took 51 minutes and 252.8 CPU minutes: its model bench ran its own channel run at tt (39.5 CPU minutes), and its start-up bench at ff_hot ran into sign-off's 30-minute limit (the note on the start-up bench's late run).

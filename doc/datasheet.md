@@ -99,7 +99,7 @@ In test mode it reads every unit and both references from counts, as a tester wo
 
 ## Results
 
-Every figure below comes from the whole `signoff run` of the `.ci/run` at commit 7920ae1 on a clean clone, except where the table names another run; the `.ci/run` at be5ec10, on the same cells, gave the same figures.
+Every figure below comes from the whole `signoff run` of the `.ci/run` at commit 7920ae1 on a clean clone, except where the table names another run; the `.ci/run` at be5ec10, on the same cells, and the one at 3fffed4 gave the same figures.
 In the main configuration the DAC is simulated from its extracted layout (capacitance only) and every other block from its schematic with estimated wire loads; the logic runs in Icarus through d_cosim.
 Sign-off's table calls such a row "met on the schematic", because not every block is extracted.
 Noise is a .noise estimate, because ngspice has no periodic noise analysis.
