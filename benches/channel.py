@@ -4,8 +4,8 @@ import fcntl
 import hashlib
 import os
 import re
-import shutil
 import resource
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -100,7 +100,9 @@ def simulate(deck, seconds):
         raise MeasurementError(f"ngspice exited {result.returncode} on {deck.name}; see {log}")
     # The logic runs ahead of the analog solver across a rejected time step, and d_cosim drops
     # an input change that falls into that gap, with this warning.
-    return simulate_check(deck, text)
+    if "simulated event is in the past" in text:
+        raise MeasurementError(f"d_cosim dropped an input change in {deck.name}; see {log}")
+    return text
 
 
 # A run that another bench at the same corner has already made, on the same deck, is shared
@@ -162,7 +164,8 @@ def simulate_shared(deck, seconds):
         if (store / "done").exists():
             for path in outputs(deck):
                 shutil.copyfile(store / path.name, path)
-            return simulate_check(deck, deck.with_suffix(".log").read_text()), False
+            # simulate() checked this log before it was stored
+            return deck.with_suffix(".log").read_text(), False
         text = simulate(deck, seconds)
         partial = SHARED / f"{key}.partial"
         shutil.rmtree(partial, ignore_errors=True)
@@ -174,11 +177,6 @@ def simulate_shared(deck, seconds):
         partial.rename(store)
         return text, True
 
-
-def simulate_check(deck, text):
-    if "simulated event is in the past" in text:
-        raise MeasurementError(f"d_cosim dropped an input change in {deck.name}; see {deck.with_suffix('.log')}")
-    return text
 
 
 # host input edges of the channel deck: DAC_LOAD, RST_N, the end of DAC_LOAD
