@@ -35,6 +35,7 @@ Scratch copies of the bench's deck at ff_hot, one ngspice thread each (times aft
 | DAC extracted, gear, late step 1 us | 62.5, late 89.8 | 129.8, late 170.8 | 63.0, late 89.8 | 129.8, late 170.8 | 2.3 min |
 
 Gear moves no settle time by more than 1.1 us against the trapezoidal runs, apart from the reference sink's ringing, and the start-up rows and their misses stand as before.
+Neither setting was judged against a tight run (a smaller reltol and step), as the channel bench's settings were: the settle times are not identical to the earlier runs, but within 1.1 us of them, against a 70 us row that the sink side meets by 7 us and the source side misses by 42 us or more.
 
 ## The late run under sign-off's start-up file
 
