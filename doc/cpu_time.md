@@ -85,6 +85,7 @@ With the clock gated, the 78 us before the clock returns hold 3,603 time points 
 The extracted DAC costs no more than its schematic did: after reset both ran at about 10 us of simulated time a CPU minute at tt.
 CPU time on a loaded machine runs high, because the cores are shared with hyper-threads, so these figures are upper bounds for an idle machine.
 
+The `.ci/run` at 5319bbd, whose channel bench no longer checks a stored log twice, took 16.2 minutes and 104.8 CPU minutes (the channel bench 18.8, 19.4 and 18.1 at tt, ss_cold and ff_hot), with every figure equal to those below.
 The `.ci/run` at 3fffed4, which changed only documents after 7920ae1, took 16.3 minutes of wall time and 105.5 CPU minutes (user and system), of which the channel bench took 56.4 and the model bench 2.0, with every figure equal to those of 7920ae1, mismatch samples included.
 The same work therefore took 105.5 and 126.8 CPU minutes in two runs on the same machine, so the 120 CPU minutes aimed at hold with no margin against the machine's load, and `ci_time` stays listed until the next lever is taken.
 
