@@ -17,10 +17,8 @@ xm_cmp ib_cmp ib_cmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58
 * input held at mid-supply
 vwe we 0 {vdd/2}
 
-* VCM and the dump buffer on DUMP
-* The vcm cell is held in reset, so its reset divider sets VCM. The filter alone has no DC
-* point, and a 1 TH inductor that would give it one stalls the transient at its first step.
-xvcm vcm vdd vdd 0 vcm
+* VCM with reset released, as while converting, and the dump buffer on DUMP
+xvcm vcm tap 0 vdd 0 vcm
 xdump vcm dump ib_dump vdd 0 dump
 
 * code sequence 0 1 -1 1 0 15 -15 15 14 15 0 7 8 7 from 1 us, then the de-integration sink

@@ -8,14 +8,8 @@ ibias vdd ibias 1u
 rbias vdd ibias 10G
 
 xbias ibias vbn vbnc vbp vbpc ib_ota ib_cmp ib_dump vdd vss bias
-xvcm vcm vss vdd vss vcm
-
-* VCM's DC point
-* The pseudo-resistor carries under 1 fA, so on its own VCM would sit wherever the leakage puts it.
-* A copy of the cell held in reset gives the level that the reset divider leaves on VCM, and a
-* 1 TH inductor ties VCM to it at DC only (noiseless, and open against the filter in the band).
-xvcm_reset vcm_reset vdd vdd vss vcm
-lvcm vcm vcm_reset 1T
+* reset released, as while converting
+xvcm vcm tap vss vdd vss vcm
 xota vcm we vout ib_ota vdd vss ota
 xdump vcm dump ib_dump vdd vss dump
 xdac we dump vdd vdd vdd vdd vdd vss vss vss vss vss vss vss vss vss vss
@@ -60,7 +54,7 @@ set num_threads=1
 op
 let vcm_error_mv = (v(vcm) - v(vdd) / 2) * 1000
 echo "vcm_error_mv = $&vcm_error_mv"
-let tap_offset_mv = (v(xvcm.mid) - v(vcm)) * 1000
+let tap_offset_mv = (v(tap) - v(vcm)) * 1000
 echo "tap_offset_mv = $&tap_offset_mv"
 let offset_mv = (v(vout) - v(vcm)) * 1000
 echo "vout_offset_mv = $&offset_mv"

@@ -41,7 +41,7 @@ rsolution re layer 10k
 cdouble layer we 1n
 
 xbias ibias vbn vbnc vbp vbpc ib_ota ib_cmp ib_dump vdd 0 bias
-xvcm vcm rst vdd 0 vcm
+xvcm vcm tap rst vdd 0 vcm
 xota vcm we vout ib_ota vdd 0 ota
 xcmp vcm vout clk_core comp ib_cmp vdd 0 comparator
 xdump vcm dump ib_dump vdd 0 dump
@@ -55,8 +55,8 @@ xcf2 we vout sky130_fd_pr__cap_mim_m3_1 w=35.25 l=35.25
 xcf3 we vout sky130_fd_pr__cap_mim_m3_1 w=35.25 l=35.25
 xcf4 we vout sky130_fd_pr__cap_mim_m3_1 w=35.25 l=35.25
 
-xmwn we rst vcm 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmwp we rst_core vcm vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmwn we rst tap 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmwp we rst_core tap vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmrn vout rst we 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmrp vout rst_core we vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

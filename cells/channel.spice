@@ -6,7 +6,7 @@
 
 * analog core
 xbias ibias vbn vbnc vbp vbpc ib_ota ib_cmp ib_dump vdd vss bias
-xvcm vcm rst vdd vss vcm
+xvcm vcm vcm_tap rst vdd vss vcm
 xota vcm we vout ib_ota vdd vss ota
 xcmp vcm vout clk_core comp ib_cmp vdd vss comparator
 xdump vcm dump ib_dump vdd vss dump
@@ -23,14 +23,15 @@ xcf3 we vout sky130_fd_pr__cap_mim_m3_1 w=35.25 l=35.25
 xcf4 we vout sky130_fd_pr__cap_mim_m3_1 w=35.25 l=35.25
 
 * reset switches
-* During reset WE is tied to VCM, whatever the OTA's output does while its bias comes up, and the
-* OTA sits in unity feedback through a second switch. The DAC's 400 nA flows through the WE switch,
-* and every millivolt left on WE at release is 1 pC on the electrode, so that switch keeps the
-* low-threshold devices and VCM is held stiff during reset (cells/vcm.spice). The feedback switch
+* During reset WE is tied to the vcm cell's tap, where VCM is held, whatever the OTA's output does
+* while its bias comes up, and the OTA sits in unity feedback through a second switch. The DAC's
+* 400 nA flows through the WE switch into the reset divider, and every millivolt left on WE at
+* release is 1 pC on the electrode, so that switch keeps the low-threshold devices. Its far side
+* is the tap, so once open it leaks into the divider and not into VCM's filter. The feedback switch
 * carries only the OTA's share and sees VOUT anywhere between the rails once open, where a
 * low-threshold device leaks up to 64 nA at ff_hot, so it is a small regular-threshold pair.
-xmwn we rst vcm vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ with xmwp 0.73 kOhm at mid-supply at ss_cold, 0.3 mV at 400 nA
-xmwp we rst_core vcm vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ open, WE and VCM stay 0.7 V inside both gates
+xmwn we rst vcm_tap vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ with xmwp 0.73 kOhm at mid-supply at ss_cold, 0.3 mV at 400 nA
+xmwp we rst_core vcm_tap vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ open, WE and VCM stay 0.7 V inside both gates
 xmrn vout rst we vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few pA with VOUT at either rail at ff_hot
 xmrp vout rst_core we vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 31 kOhm at mid-supply at ss_cold; at W=1 and 2 the pair is 254 kOhm
 

@@ -182,8 +182,8 @@ The channel of commit 870447b was reviewed again from its cells, benches and a c
      - VCM had no DC point in the noise bench (0.884 V at ff_hot against 0.945 V), and the reset leg's PMOS
        switch leaked 20 nA at ff_hot into the divider tap.
      - low
-     - The benches take VCM's operating point from a copy of the vcm cell held in reset, and both reset-leg
-       switches are at L = 0.5, which leak a few pA.
+     - Both reset-leg switches are at L = 0.5, which leak a few pA, and VCM has an operating point of its own
+       with reset released (row 40).
      - ``noise`` (``vcm_error_mv``) at every corner
    * - 25
      - With VALID from the second conversion, the first firing after release lasts only a few clocks while the
@@ -302,3 +302,8 @@ The channel of commit 870447b was reviewed again from its cells, benches and a c
        output while the bias comes up (the note on WE held at VCM).
      - ``reset_we_settle`` and ``reset_leakage`` at every corner (``startup_reset``), with the late bias printed
        as ``reset_we_settle_late_us``
+   * - 40
+     - With reset released, leakage at 70 C pulled VCM 334 mV below the divider's tap at ff_hot.
+     - low
+     - Every junction on VCM sits in a well tied to the tap, and WE's reset switch ends at the tap.
+     - ``vcm_level`` rows

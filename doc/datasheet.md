@@ -5,6 +5,7 @@ The electrode stays on the virtual ground of an integrator at all times.
 A bipolar current DAC of 15 units of 80 nA for each polarity removes most of the electrode's double-layer current, and a continuous dual-slope converter digitizes what is left, up to ±100 nA, at 10 kS/s.
 
 The integrator is a folded-cascode OTA with 10 pF of MIM capacitance (C_f) from WE to its output.
+Its virtual ground, VCM, is a poly divider's VDD/2 behind a pseudo-resistor low-pass of seconds on 30 pF. Every junction on VCM sits in a well tied to the divider's tap, so leakage cannot pull VCM off mid-supply between resets, and in reset a 4.5 kOhm divider holds VCM and WE.
 At clock 0 and clock 250 of each 500-clock frame (5 MHz clock, 100 us frame), the control logic steers a 200 nA reference of the sign that opposes the charge on C_f onto WE.
 The reference stays on until the comparator sees the integrator output cross its threshold again, and the logic turns it off at the next clock edge.
 Between two turn-offs of the firing that started at clock 0, the input current is

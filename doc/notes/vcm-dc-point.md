@@ -7,6 +7,7 @@ Cause of the largest leak: the reset leg's PMOS switch (xmt, 10/0.15) leaked 20 
 In the channel, VCM keeps the level that the reset divider left, so the tap then pulls it along with the filter's time constant of seconds.
 
 Fix: both reset-leg switches are at L=0.5 (PMOS 20/0.5, NMOS 4.2/0.5), which leak a few pA at ff_hot and stay within 0.1 kOhm of each other at every corner.
-The open divider's tap now sits within 0.4 mV of VCM at tt, ss_cold and ff_hot (`noise`, tap_offset_mv).
-The noise and charge benches give VCM its DC point from a copy of the vcm cell held in reset, through a 1 TH inductor, and the noise bench prints VCM's distance from VDD/2 (vcm_error_mv, within 0.4 mV).
+The open divider's tap then sat within 0.4 mV of VCM at tt, ss_cold and ff_hot (`noise`, tap_offset_mv).
+The noise and charge benches then gave VCM its DC point from a copy of the vcm cell held in reset, through a 1 TH inductor, and the noise bench printed VCM's distance from VDD/2 (vcm_error_mv, within 0.4 mV).
+VCM has since had a DC point of its own with reset released (the note on VCM left mid-supply between resets), and the noise bench takes it from there.
 A transient of the cell alone (supply ramped in 5 us, reset released at 80 us, 0.5 pF of load) had VCM within 0.15 mV of the reset divider's level by 20 us, a step of under 0.03 mV at release and under 2 uV of drift in the following 220 us, at tt, ss_cold and ff_hot.
