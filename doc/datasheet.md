@@ -28,12 +28,12 @@ The unit that switches is steered between WE and a DUMP node that a buffer holds
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.71 V to 1.89 V |
-| WE | analog | working electrode, held at VCM (VDD / 2) |
+| WE | analog | working electrode, held at VCM (VDD / 2); a positive input current flows into WE |
 | IBIAS | analog in | 1 uA sunk by the channel from a source of at least 10 GOhm |
 | CLK | digital in | 5 MHz; it clocks the logic only |
 | RST_N | digital in | low: WE tied to VCM, integrator shorted, logic cleared, VALID low; the supply takes about 0.2 mA more while RST_N is low. The logic leaves reset on the third rising CLK edge after RST_N rises |
 | DAC_CODE[3:0], DAC_SIGN | digital in | number of units to cancel (0 to 15) and their polarity; DAC_SIGN = 1 sinks current from WE. Held from the edge before DAC_LOAD rises until two edges after it falls |
-| DAC_LOAD | digital in | sampled on each rising CLK edge, in reset too; the code and sign on the bus are taken two edges after the sampling edge |
+| DAC_LOAD | digital in | sampled on each rising CLK edge, in reset too; the code and sign on the bus are taken two edges after the sampling edge. Reset clears the code once DAC_LOAD has been low for two edges, so a code for the start of the scan needs DAC_LOAD high until RST_N rises (it may fall together with RST_N) |
 | TEST_MODE | digital in | the code selects one unit alone (code k turns on unit k of the polarity DAC_SIGN names; code 0 turns on unit 1 of both polarities) |
 | COUNT_REF[9:0], COUNT_TOT[9:0] | digital out | N_ref (magnitude) and N_tot of the last conversion |
 | NEGATIVE | digital out | the reference of the last conversion was the source, so the input was negative |
@@ -61,8 +61,8 @@ The outputs change on the rising CLK edge and are stable for the whole clock per
 Hold RST_N low while the supply and the bias settle, for at least 180 us after IBIAS is valid, and give at least a few clock edges in reset.
 WE is held at VCM from power-up whatever the bias does, and it is within 1 mV of VCM before a late IBIAS arrives (the start-up reset bench), but the source units of the DAC and the reference source come within 0.1 % of their current only 170.8 us after IBIAS is valid at ff_hot, the worst corner (`make startup-late`, DAC extracted, IBIAS ramped in from 30 to 40 us after a 20 us supply ramp); the sink units and the reference sink take 89.8 us.
 With IBIAS present from the start, the source side settles 113 to 130 us after the supply ramp begins.
-Load the DAC code for the start of the scan during reset: set DAC_CODE and DAC_SIGN, hold DAC_LOAD high for at least one rising CLK edge, and keep the bus until two edges after DAC_LOAD falls.
-A code loaded in reset is kept through the release even when DAC_LOAD falls together with RST_N, because DAC_LOAD passes through the same two synchronizer stages as the release.
+Load the DAC code for the start of the scan during reset: set DAC_CODE and DAC_SIGN, raise DAC_LOAD at least one rising CLK edge before RST_N rises, keep it high until RST_N rises (or drop it together with RST_N), and keep the bus until two edges after DAC_LOAD falls.
+Reset clears the code once DAC_LOAD has been low for two edges, so a code whose DAC_LOAD falls earlier in reset is lost, and the scan would start at code 0.
 The clock may be stopped in reset, as long as it runs for the load.
 Start the triangle at RST_N's release.
 The first three conversions after reset carry the electrode's start-up lag and are not flagged VALID.
@@ -80,7 +80,7 @@ The current over that conversion is
 
     I = (DAC current) + 200 nA * (NEGATIVE ? -1 : 1) * COUNT_REF / COUNT_TOT
 
-where the DAC current is the code times the unit current, positive for source units.
+where the DAC current is the code times the unit current, positive for sink units, and I is positive for current into WE.
 Conversions tile the time axis without gaps, so the mean over several conversions is the sum of the signed N_ref over the sum of N_tot.
 When OVERRANGE is high, the residual exceeded the range for the whole frame, and the conversion only bounds it (N_ref = N_tot = 500).
 
@@ -111,7 +111,7 @@ Noise is a .noise estimate, because ngspice has no periodic noise analysis.
 | Supply current of the transistor blocks, two-frame average (uA) | | 22.07 | 20.96 | 23.98 | `channel`, extracted DAC |
 | Supply current of the control logic at 5 MHz, routed netlist, logic bench VCD (uA) | | 6.05 | | | `flow`, tt Liberty |
 | Total supply current of the channel (uA) | at most 40 (tt) | 28.12 | | | sum of the two rows above |
-| Input-referred noise per conversion, quantization excluded (pA rms) | at most 250 (stretch 120) | 87.19 | 82.38 | 94.98 | `noise`, .noise estimate |
+| Input-referred noise per conversion, quantization excluded, electrode 1 nF behind 10 kOhm (pA rms) | at most 250 (stretch 120) | 87.19 | 82.38 | 94.98 | `noise`, .noise estimate |
 | DAC DNL before trim, worst of 30 mismatch samples (LSB) | at most 0.5 | 0.0059 | | | `dnl`, extracted DAC |
 | Charge into WE at a code or polarity change (fC) | at most 20 | 5.70 | 3.32 | 8.07 | `charge`, extracted DAC |
 | The same, the drawn DAC's own configuration (fC) | at most 20 | 5.53 | 3.21 | 7.95 | `signoff/dac.toml`, extracted DAC |
@@ -137,6 +137,7 @@ Noise is a .noise estimate, because ngspice has no periodic noise analysis.
 | DAC area (um2) | | 40536 (162.0 by 250.2 um) | | | `signoff/dac.toml` |
 
 The total supply current adds the flow's figure for the logic to the transistors' figure at tt.
+The noise row holds with the 10 kOhm of solution resistance that the noise bench puts in series with the 1 nF electrode. With no series resistance, which the operating conditions allow, the figure rises by about 40 % and misses the 120 pA stretch goal at tt and ff_hot, while the 250 pA limit still holds at every corner (a .noise estimate of the whole analog channel in its converting state, outside the project's benches).
 The start-up of the source units and of the reference source, at 113 to 130 us against the 70 us rows, are the rows not met: VBP carries about 22500 um2 of stacked PMOS gate, which its 1.6 uA diode settles with a time constant near 15 us (the note on DAC unit mismatch, attempt 4).
 In the channel bench the source side is therefore still settling when the 80 us reset ends; the residual rows hold at every corner, because the first VALID conversion ends about 390 us after power-up, and the host procedure above asks for the longer reset.
 Every open item and its reason is listed in `signoff/pending`.
