@@ -56,11 +56,11 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OP
 | Command | What it does | Time (8 cores) |
 |---|---|---|
 | `make layout` | draws the DAC into `build/gds/dac.gds` with `layout/dac.py` | a few seconds |
-| `make channel` | the channel bench at tt, both ramp polarities, printing the converted residual | 19 to 23 CPU minutes in two parallel runs (tt, `.ci/run` at 3fffed4 and 7920ae1) |
+| `make channel` | the channel bench at tt, both ramp polarities, printing the converted residual | 19 to 26 CPU minutes in two parallel runs (tt, `.ci/run` at 3fffed4 and 36839fc) |
 | `make bench BENCH=comparator CORNER=ff_hot` | one bench at one corner | seconds (comparator, ota_loop, dump_loop, noise) to 10 minutes (charge) |
-| `make test` | unit tests, then `signoff run` of `signoff/swelta.toml`, `signoff/dac.toml` and `signoff/ota_crossings.toml`, whole | 16.2 minutes, 104.8 CPU minutes (the channel bench 56 of them), `.ci/run` at 5319bbd; 19.8 minutes and 127 CPU minutes at 7920ae1 on the same decks |
+| `make test` | unit tests, then `signoff run` of `signoff/swelta.toml`, `signoff/dac.toml` and `signoff/ota_crossings.toml`, whole | 21.9 minutes, 140.6 CPU minutes (the channel bench 78 of them), `.ci/run` at 36839fc; 16.2 minutes and 104.8 CPU minutes at 5319bbd, on an earlier machine |
 | `make flow` | the control logic through the OpenROAD flow, with its slack, routing, gate-level bench and power (doc/control_logic.md) | 3 CPU minutes on two threads (7eed501) |
-| `make model` | the model bench at tt: block runs, the channel run and the comparison, then the cycle | 3 CPU minutes where `make channel` has stored the same channel run in `build/channel_runs`, about 19 to 23 more where it has not (tt, `.ci/run` at 3fffed4 and 7920ae1) |
+| `make model` | the model bench at tt: block runs, the channel run and the comparison, then the cycle | 3 CPU minutes where `make channel` has stored the same channel run in `build/channel_runs`, about 19 to 26 more where it has not (tt, `.ci/run` at 3fffed4 and 36839fc) |
 | `make model-records` | the cycle bench at each corner, then DAC linearity, long noise records and the calibration from the model (doc/model.md) | about 5 minutes |
 | `make plots RUN=build/signoff/swelta/spec LABEL=...` | the datasheet's plots of the conversion sequence, noise spectrum, DAC transfer and loop gain from a whole sign-off run (needs matplotlib in `build/venv`) | seconds |
 | `make layout-png` | the picture of the drawn DAC in `doc/dac_layout.png` | seconds |

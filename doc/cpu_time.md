@@ -57,6 +57,10 @@ With the clock gated, the 78 us before the clock returns hold 3,603 time points 
 
 | Run | Corner | Circuit | CPU minutes (both polarities) | Machine |
 |---|---|---|---|---|
+| `.ci/run` on a clean clone, commit 36839fc (VCM's junctions on the divider's tap) | tt | extracted DAC, other blocks schematic | 26.3 | 8 cores, the whole CI at once, a slower machine than the runs below |
+| the same | ss_cold | the same | 26.8 | the same |
+| the same | ff_hot | the same | 25.0 | the same |
+| `signoff sim` of the channel bench, the cells of 5c76075 and of 0ddf358 side by side | tt | the same | 24.7 and 25.2 | the same machine as 36839fc, four ngspice runs at once |
 | `.ci/run` on a clean clone, commit 3fffed4 (the decks of 7920ae1) | tt | extracted DAC, other blocks schematic | 19.1 | 8 cores, the whole CI at once |
 | the same | ss_cold | the same | 19.2 | the same |
 | the same | ff_hot | the same | 18.1 | the same |
@@ -84,6 +88,10 @@ With the clock gated, the 78 us before the clock returns hold 3,603 time points 
 
 The extracted DAC costs no more than its schematic did: after reset both ran at about 10 us of simulated time a CPU minute at tt.
 CPU time on a loaded machine runs high, because the cores are shared with hyper-threads, so these figures are upper bounds for an idle machine.
+
+The `.ci/run` at 36839fc took 21.9 minutes of wall time and 140.6 CPU minutes (user and system), of which the channel bench took 78.1.
+On that machine the channel bench at tt took 24.7 CPU minutes on the cells of 5c76075 and 25.2 on those of 0ddf358, run side by side, against 18.8 at 5319bbd, so the machine accounts for most of the rise and the redrawn vcm cell for about 2 %.
+On a 2-core machine it would take about 70 minutes, inside CI's 120, but the CPU time is above 120.
 
 The `.ci/run` at 5319bbd, whose channel bench no longer checks a stored log twice, took 16.2 minutes and 104.8 CPU minutes (the channel bench 18.8, 19.4 and 18.1 at tt, ss_cold and ff_hot), with every figure equal to those below.
 The `.ci/run` at 3fffed4, which changed only documents after 7920ae1, took 16.3 minutes of wall time and 105.5 CPU minutes (user and system), of which the channel bench took 56.4 and the model bench 2.0, with every figure equal to those of 7920ae1, mismatch samples included.

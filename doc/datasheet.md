@@ -100,21 +100,21 @@ In test mode it reads every unit and both references from counts, as a tester wo
 
 ## Results
 
-Every figure below comes from the whole `signoff run` of the `.ci/run` at commit 7920ae1 on a clean clone, except where the table names another run; the `.ci/run` at be5ec10, on the same cells, and the one at 3fffed4 gave the same figures.
+Every figure below comes from the whole `signoff run` of the `.ci/run` at commit 36839fc on a clean clone, except where the table names another run.
 In the main configuration the DAC is simulated from its extracted layout (capacitance only) and every other block from its schematic with estimated wire loads; the logic runs in Icarus through d_cosim.
 Sign-off's table calls such a row "met on the schematic", because not every block is extracted.
 Noise is a .noise estimate, because ngspice has no periodic noise analysis.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Converted residual, 40 nA after 400 nA subtraction, two frames, rising and falling ramp (nA) | 37 to 43 | 39.80, -39.84 | 39.96, -40.16 | 40.04, -39.64 | `channel`, extracted DAC |
+| Converted residual, 40 nA after 400 nA subtraction, two frames, rising and falling ramp (nA) | 37 to 43 | 39.96, -40.00 | 39.96, -40.04 | 39.92, -39.64 | `channel`, extracted DAC |
 | Supply current of the transistor blocks, two-frame average (uA) | | 22.07 | 20.96 | 23.98 | `channel`, extracted DAC |
 | Supply current of the control logic at 5 MHz, routed netlist, logic bench VCD (uA) | | 6.05 | | | `flow`, tt Liberty |
 | Total supply current of the channel (uA) | at most 40 (tt) | 28.12 | | | sum of the two rows above |
 | Input-referred noise per conversion, quantization excluded, electrode 1 nF behind 10 kOhm (pA rms) | at most 250 (stretch 120) | 87.19 | 82.38 | 94.98 | `noise`, .noise estimate |
 | DAC DNL before trim, worst of 30 mismatch samples (LSB) | at most 0.5 | 0.0059 | | | `dnl`, extracted DAC |
-| Charge into WE at a code or polarity change (fC) | at most 20 | 5.70 | 3.32 | 8.07 | `charge`, extracted DAC |
-| The same, the drawn DAC's own configuration (fC) | at most 20 | 5.53 | 3.21 | 7.95 | `signoff/dac.toml`, extracted DAC |
+| Charge into WE at a code or polarity change (fC) | at most 20 | 5.69 | 3.39 | 7.90 | `charge`, extracted DAC |
+| The same, the drawn DAC's own configuration (fC) | at most 20 | 5.53 | 3.27 | 7.78 | `signoff/dac.toml`, extracted DAC |
 | Five DAC sink units against 400 nA, mean and 3 sigma of 30 samples (nA) | -2 to 2 | -1.24 to 1.17 | -1.35 to 1.16 | -1.10 to 1.16 | `mismatch`, extracted DAC; ss_cold and ff_hot from `make mismatch-corners` at 5860e00 |
 | Five DAC source units against 400 nA, the same (nA) | -2 to 2 | -1.35 to 0.99 | -1.54 to 1.01 | -1.15 to 0.95 | the same |
 | Reference sink against 200 nA, the same (%) | -1 to 1 | -0.25 to 0.50 | -0.22 to 0.55 | -0.28 to 0.42 | the same |
@@ -122,8 +122,9 @@ Noise is a .noise estimate, because ngspice has no periodic noise analysis.
 | Largest change of five sink units, five source units, reference sink and reference source with WE and DUMP at VCM +-0.15 V (nA) | 0.4, 0.4, 0.2, 0.2 | 0.0052, 0.0071, 0.0022, 0.0035 | 0.0054, 0.0072, 0.0021, 0.0031 | 0.0053, 0.0113, 0.0023, 0.0056 | `headroom`, extracted DAC |
 | Start-up of five sink units, five source units, reference sink and reference source to within 0.1 %, supply ramped in 5 us, IBIAS from the start (us) | at most 70 | 59.3, 119.6, 59.8, 119.6 | 57.7, 113.0, 58.2, 112.7 | 62.5, 130.0, 63.0, 130.0 | `startup`, extracted DAC; the two source groups missed |
 | The same, IBIAS ramped in from 30 to 40 us, time after IBIAS is valid (us) | | 86.0, 159.0, 86.0, 158.0 | 84.9, 150.9, 84.9, 150.9 | 89.8, 170.8, 89.8, 170.8 | `make startup-late` on the cells of be5ec10, extracted DAC |
-| WE within 1 mV of VCM in reset, time from the start of the supply ramp: IBIAS from the start, and IBIAS ramped in from 30 to 40 us (us) | at most 80 | 10.5, 28.4 | 16.1, 35.8 | 7.6, 23.1 | `startup_reset`, extracted DAC |
+| WE within 1 mV of VCM in reset, time from the start of the supply ramp: IBIAS from the start, and IBIAS ramped in from 30 to 40 us (us) | at most 80 | 10.7, 27.4 | 17.0, 36.8 | 7.0, 20.9 | `startup_reset`, extracted DAC |
 | Leakage of the open reset switches into WE, VOUT from VSS to VDD, WE at VCM +-0.15 V (pA) | at most 100 | 0.76 | 0.61 | 4.99 | `startup_reset` |
+| VCM against VDD/2 with reset released, operating point; at ff_hot also at 1.71 V (mV) | -2 to 2 | 0.0006 | 0.0039 | -0.0065, -0.0063 | `vcm_level`, extracted DAC |
 | Integrator OTA phase margin, electrode open (degrees) | at least 60 | 66.1 | 67.5 | 64.7 | `ota_loop` |
 | Integrator OTA gm (uS), gain at VCM - 0.6 V and VCM + 0.6 V (dB) | 200, 60 | 221.8; 80.7, 73.2 | 223.4; 80.4, 69.2 | 212.8; 79.1, 74.8 | `ota_loop` |
 | Dump buffer phase margin with its load (degrees) | at least 60 | 66.0 | 65.2 | 67.2 | `dump_loop` |

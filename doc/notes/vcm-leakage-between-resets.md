@@ -39,3 +39,5 @@ VCM was within 0.1 uV of the tap at 79 us, and after release it keeps the reset 
 `noise` gave 87.19, 82.38 and 94.98 pA, as before, with VCM now at its own operating point with reset released.
 `charge`, also with reset released now, gave 5.69, 3.39 and 7.90 fC (5.70, 3.32 and 8.07 fC before, held in reset).
 `channel` at tt read 39.96 and -40.00 nA and took 22.07 uA, and the cells of 5c76075, run alongside it, read 39.80 and -39.84 nA, in 24.7 CPU minutes against 25.2.
+
+The `.ci/run` at 36839fc on a clean clone gave the same figures at every corner, and read 39.96 and -40.04 nA at ss_cold and 39.92 and -39.64 nA at ff_hot.
