@@ -1,7 +1,7 @@
 swelta VCM level with reset released, DC
 
 * Between resets VCM keeps only the DC paths of the vcm cell, so its operating point with RST_N
-* high is where leakage leaves it. The 100 fA tolerance lets the operating point resolve
+* high is where leakage leaves it. The 0.1 fA tolerance lets the operating point resolve
 * picoampere leakage on the filter node.
 .option abstol=1e-16 reltol=1e-6 vntol=1e-9
 

@@ -138,7 +138,7 @@ Noise is a .noise estimate, because ngspice has no periodic noise analysis.
 | DAC area (um2) | | 40536 (162.0 by 250.2 um) | | | `signoff/dac.toml` |
 
 The total supply current adds the flow's figure for the logic to the transistors' figure at tt.
-The noise row holds with the 10 kOhm of solution resistance that the noise bench puts in series with the 1 nF electrode. With no series resistance, which the operating conditions allow, the figure rises by about 40 % and misses the 120 pA stretch goal at tt and ff_hot, while the 250 pA limit still holds at every corner (a .noise estimate of the whole analog channel in its converting state, outside the project's benches).
+The noise row holds with the 10 kOhm of solution resistance that the noise bench puts in series with the 1 nF electrode. With no series resistance, which the operating conditions allow, the figure rises by about 40 % and misses the 120 pA stretch goal at tt and ff_hot, while the 250 pA limit still holds at every corner (a .noise estimate of the whole analog channel in its converting state, run outside the project's benches and not rerun here, its netlist view not recorded).
 The start-up of the source units and of the reference source, at 113 to 130 us against the 70 us rows, are the rows not met: VBP carries about 22500 um2 of stacked PMOS gate, which its 1.6 uA diode settles with a time constant near 15 us (the note on DAC unit mismatch, attempt 4).
 In the channel bench the source side is therefore still settling when the 80 us reset ends; the residual rows hold at every corner, because the first VALID conversion ends about 390 us after power-up, and the host procedure above asks for the longer reset.
 Every open item and its reason is listed in `signoff/pending`.
